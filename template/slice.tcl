@@ -1,0 +1,166 @@
+namespace eval slice {
+
+    # SITE AND RAILS
+    variable pitch 0.48
+    variable height 3.78
+    variable rail_width 0.44
+
+    # WELLS AND IMPLANTS
+    # NWell runs from nwell_bottom to height + nwell_over_top, and nwell_over_side past each side
+    variable nwell_bottom 1.75
+    variable nwell_over_top 0.39
+    variable nwell_over_side 0.24
+    # pSD bands match the kit's cells, 0.07 um past both sides, so that leaves abut them
+    variable psd_tie {-0.18 0.18}
+    variable psd_pdevice {1.76 3.60}
+    variable psd_over_side 0.07
+
+    # INPUT LINE
+    # Metal2 track reserved over every crosspoint, x in the crosspoint's own frame
+    variable input_track_x 0.96
+    variable input_width 0.20
+
+    # HORIZONTAL TRACKS
+    # Tracks 0 and 9 lie on the rails and carry the strap vias, so only 1 to 8 are routable
+    variable track_pitch 0.42
+    variable track_first 1
+    variable track_last 8
+    variable track_width 0.20
+
+    variable metal3 {
+        1 scan_hop
+        2 scan_clock
+        3 vss_shield
+        4 output_line
+        5 vss_shield
+        6 row_return
+        7 spare
+        8 spare
+    }
+    variable metal5 {
+        1 vss_stripe
+        2 scan_en
+        3 reset_b
+        4 spare
+        5 loopback
+        6 spare
+        7 spare
+        8 vdd_stripe
+    }
+
+    # Nets of one slice and the layer each must use
+    variable slice_nets {
+        metal3 {scan_hop scan_clock output_line row_return}
+        metal5 {scan_en reset_b loopback vss_stripe vdd_stripe}
+    }
+
+    # STRAPS
+    variable strap_layer metal4
+    variable strap_width 0.20
+    variable strap_pair_space 0.28
+
+    # SLICE ENDS
+    variable end_cell zx_tap_1
+}
+
+proc slice::track_y {k {flipped 0}} {
+    variable track_pitch
+    variable height
+    variable track_first
+    variable track_last
+    if {![string is integer -strict $k] || $k < $track_first || $k > $track_last} {
+        error "track $k is not a routable track"
+    }
+    if {$flipped} {
+        return [expr {$height - $k * $track_pitch}]
+    }
+    return [expr {$k * $track_pitch}]
+}
+
+# A flipped slice mirrors its tracks about the middle, so track k becomes 9 - k
+proc slice::flipped_track {k} {
+    variable track_first
+    variable track_last
+    return [expr {$track_first + $track_last - $k}]
+}
+
+proc slice::track_of {layer net} {
+    variable $layer
+    set found {}
+    foreach {k name} [set $layer] {
+        if {$name eq $net} {
+            lappend found $k
+        }
+    }
+    if {[llength $found] == 0} {
+        error "no $net track on $layer"
+    }
+    return $found
+}
+
+# Returns a list of faults in a track map; an empty list means the map is sound
+proc slice::map_faults {layer map required} {
+    variable track_first
+    variable track_last
+    variable track_pitch
+    variable height
+
+    set faults {}
+    if {[catch {dict size $map}]} {
+        return [list "$layer map is not a list of track and net pairs"]
+    }
+
+    # TRACK NUMBERS
+    set seen {}
+    foreach {k net} $map {
+        if {![string is integer -strict $k]} {
+            lappend faults "$layer track '$k' is not a number"
+            continue
+        }
+        if {$k < $track_first || $k > $track_last} {
+            lappend faults "$layer track $k of $net is not routable"
+        }
+        if {[dict exists $seen $k]} {
+            lappend faults "$layer track $k holds both [dict get $seen $k] and $net"
+        }
+        dict set seen $k $net
+    }
+    if {abs(($track_last + 1) * $track_pitch - $height) > 1e-9} {
+        lappend faults "slice height is not [expr {$track_last + 1}] track pitches"
+    }
+
+    # REQUIRED NETS
+    foreach net $required {
+        set count 0
+        foreach {k name} $map {
+            if {$name eq $net} {
+                incr count
+            }
+        }
+        if {$count != 1} {
+            lappend faults "$layer carries $net on $count tracks"
+        }
+    }
+
+    # SHIELDS
+    dict for {k net} $seen {
+        if {$net ne "output_line"} {
+            continue
+        }
+        foreach side [list [expr {$k - 1}] [expr {$k + 1}]] {
+            if {![dict exists $seen $side] || [dict get $seen $side] ne "vss_shield"} {
+                lappend faults "$layer output line on track $k has no shield on track $side"
+            }
+        }
+    }
+    return $faults
+}
+
+proc slice::faults {} {
+    variable metal3
+    variable metal5
+    variable slice_nets
+    return [concat \
+        [map_faults metal3 $metal3 [dict get $slice_nets metal3]] \
+        [map_faults metal5 $metal5 [dict get $slice_nets metal5]]]
+}
