@@ -1,0 +1,90 @@
+package require tcltest 2
+namespace import ::tcltest::*
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root char verilog_models.tcl]
+
+proc read_case {name} {
+    set channel [open [file join $::root tests cases $name]]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+set case_text [read_case liberty_xpt.lib]
+set case_library [liberty_reader::parse $case_text]
+
+# MODEL TEXT
+test models-1 {a combinational arc keeps rise before fall} {
+    set text [verilog_models::model $case_library case.lib zx_xpt_1]
+    regexp -inline {\(A => Z\) = [^;]*;} $text
+} {{(A => Z) = (0.0500, 0.1500);}}
+
+test models-2 {enable and disable arcs fill the six transitions in order} {
+    set text [verilog_models::model $case_library case.lib zx_xpt_1]
+    regexp -inline {\(EN => Z\) = [^;]*;} $text
+} {{(EN => Z) = (0.0210, 0.0220, 0.0310, 0.0210, 0.0320, 0.0220);}}
+
+test models-3 {an illegal enable pair gives X} {
+    string match "*: 1'bx;*" [verilog_models::model $case_library case.lib zx_xpt_1]
+} 1
+
+test models-4 {the middle of an odd table} {
+    liberty_reader::middle_value [dict create type cell_rise name t attributes {values {"1, 2, 3" "4, 5, 6" "7, 8, 9"}} groups {}]
+} 5
+
+test models-5 {the middle of a 5 x 5 table with unequal rows} {
+    set rows {"9, 8, 7, 6, 5" "4, 3, 2, 1, 0" "10, 11, 12, 13, 14" "0, 0, 0, 0, 0" "1, 1, 1, 1, 1"}
+    liberty_reader::middle_value [dict create type cell_rise name t attributes [list values $rows] groups {}]
+} 12
+
+# FAULTS IN THE INPUT
+test models-6 {a cell with no written function} -body {
+    verilog_models::model $case_library case.lib zx_nokit_1
+} -returnCodes error -result {verilog: no function is written for zx_nokit_1}
+
+test models-7 {a cell missing from the Liberty} -body {
+    verilog_models::model $case_library case.lib zx_tap_1
+} -returnCodes error -result {liberty: no cell zx_tap_1 in library zexbar_case}
+
+test models-8 {an enable arc without its disable arc} -body {
+    set text [string map {three_state_disable three_state_enable} $case_text]
+    verilog_models::model [liberty_reader::parse $text] case.lib zx_xpt_1
+} -returnCodes error -result {verilog: EN to Z needs both an enable and a disable arc}
+
+test models-9 {a missing semicolon} -body {
+    liberty_reader::parse [string map {{area : 8.1648 ;} {area : 8.1648}} $case_text]
+} -returnCodes error -result {liberty: expected ';', found 'pin'}
+
+test models-10 {a file cut short} -body {
+    liberty_reader::parse [string range $case_text 0 400]
+} -returnCodes error -match glob -result {liberty: *}
+
+test models-11 {a table entry that is not a number} -body {
+    set text [string map {{"0.04, 0.05, 0.06"} {"0.04, nan?, 0.06"}} $case_text]
+    verilog_models::model [liberty_reader::parse $text] case.lib zx_xpt_1
+} -returnCodes error -result {liberty: 'nan?' in cell_rise is not a number}
+
+test models-12 {a negative delay} -body {
+    set text [string map {{"0.04, 0.05, 0.06"} {"0.04, -0.05, 0.06"}} $case_text]
+    verilog_models::model [liberty_reader::parse $text] case.lib zx_xpt_1
+} -returnCodes error -result {verilog: delay '-0.05' is not a time}
+
+test models-13 {an output pin with no timing} -body {
+    set text [regsub {timing \(\) \{.*\n    \}\n  \}\n\}} $case_text "\}\n  \}\n\}"]
+    verilog_models::model [liberty_reader::parse $text] case.lib zx_xpt_1
+} -returnCodes error -result {verilog: pin Z has no timing in the Liberty}
+
+# THE MODEL COMPILES
+test models-14 {Icarus reads the model with its specify block} -body {
+    set folder [makeDirectory models_out]
+    set path [file join $folder zx_xpt_1.v]
+    set channel [open $path w]
+    puts -nonewline $channel [verilog_models::model $case_library case.lib zx_xpt_1]
+    close $channel
+    exec iverilog -gspecify -o [file join $folder a.out] $path
+    file exists [file join $folder a.out]
+} -cleanup {
+    removeDirectory models_out
+} -result 1
+
+cleanupTests
