@@ -67,8 +67,18 @@ views: all
 unit:
 	tclsh tests/run.tcl
 
-test: unit all
-	signoff run $(CONFIG)
+define timed
+	@start=$$(date +%s) && $(MAKE) --no-print-directory $(1) && echo "time: $(1) $$(( $$(date +%s) - start )) s"
+endef
+
+test:
+	$(call timed,unit)
+	$(call timed,layout)
+	$(call timed,extract)
+	$(call timed,lef)
+	$(call timed,lib)
+	$(call timed,verilog)
+	@start=$$(date +%s) && signoff run $(CONFIG) && echo "time: signoff $$(( $$(date +%s) - start )) s"
 
 clean:
 	rm -rf build

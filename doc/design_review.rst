@@ -1,0 +1,122 @@
+Design review
+=============
+
+The plan was reviewed once before any design work, and a second set of cases was raised later by reading the plan and the specification. Every finding names the test or run that covers it in the project. Where the part is not built yet the row says so, and the same part has a row in signoff/pending.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - R1
+     - An enabled row with no crosspoint on leaves its line, sense output and NOR2 input at the logic threshold, so OUT is undefined and the row draws 58 to 139 uA.
+     - serious
+     - The state is illegal. The Verilog model gives X, the controller derives output enable from the row's crosspoint bits and rejects two on in one row, and a disabled row is the idle state.
+     - not built yet (crosstalk bench rows idle_noise and idle_level, controller test)
+   * - R2
+     - A strike on a net shared by two same-value nodes (one reset inverter, one multiplexer output before an edge) flips a DICE cell at 20 to 30 fC.
+     - serious
+     - Two multiplexer copies and two reset drivers, hold through the multiplexer, and strikes on every internal net in each clock phase and across an edge.
+     - not built yet (strike bench, row upset_single)
+   * - R3
+     - A floating cut gate makes the cut-interlock fault pass or fail with the bench's initial state.
+     - serious
+     - The fault ties the cut gate to the rail that turns the device off, and a flip is defined at 2 ns after the strike.
+     - not built yet (faults check on lvs and spec:upset_single)
+   * - R4
+     - zx_xpt_1 drives Z when EN = EN_B, where the model says high impedance, so the clean cell failed the logic check.
+     - serious
+     - ``legal = "EN ^ EN_B"`` in the cell's sign-off entry, and the characteriser switches EN and EN_B together.
+     - logic check of zx_xpt_1 at both corners, and the invert-switch-enable fault (tests/faults/invert_switch_enable.patch), which must fail logic
+   * - R5
+     - At the slow process, 1.08 V and -40 C the feedback gate of the sense amplifier loses an order of magnitude of conductance and the lane misses its bit.
+     - serious
+     - Rows lane_delay_cold and lane_eye_cold at -40 C on the slow corner, and the feedback gate sized there.
+     - not built yet (lane bench)
+   * - R6
+     - Yosys stops on two zx_xpt_1 driving one net in the spare lane.
+     - serious
+     - The controller is synthesised alone and the top is a structural netlist.
+     - not built yet (block run, routed check)
+   * - R7
+     - The slice has eight routable Metal3 tracks but the plan needed nine nets on Metal3.
+     - serious
+     - SCAN_EN, RESET_B and LOOPBACK on Metal5, numbered tracks in the template, jumpers for Q and Q_N.
+     - the template's unit test of the track map (tests/test_slice.tcl, which also refuses a ninth Metal3 net), and later the macro's DRC and LVS (not built yet)
+   * - R8
+     - The kit's power grid never reaches the macro's Metal4 straps.
+     - minor
+     - Metal5 supply stripes in every slice and a block PDN script with a macro grid.
+     - not built yet (routed check on the block)
+   * - R9
+     - The sign-off step needed about twice its budget.
+     - serious
+     - Separate strike and qcrit benches, bisection in the holding phase only, configuration by ``.ic``, 20 ps steps and KLU on macro transients, runs two at a time.
+     - the step times that ``make test`` prints in CI; the 1 ps comparison run of the lane bench is not built yet
+   * - R10
+     - Judging the macro's Liberty with signoff's arcs check would take hours.
+     - serious
+     - The macro's entry names the scan bench in place of logic and arcs, and its small timing Liberty is checked at one point by the lane bench.
+     - not built yet (scan bench, lane bench)
+   * - R11
+     - A reference latch struck in its transparent phase never flips, so upset_beat could never pass.
+     - serious
+     - Strikes only in each latch's holding phase, and a reference node that never flips is an error of the bench.
+     - not built yet (qcrit bench and its unit test)
+   * - R12
+     - The crosstalk rows assumed 50 pF of decoupling inside the macro.
+     - serious
+     - 1 nH and 0.5 ohm to a 1 nF chip node, 2 ohm of grid, and only the macro's own capacitance inside it.
+     - not built yet (crosstalk bench)
+   * - R13
+     - With N = 0 the 4-row chain error is dominated by the input slew.
+     - minor
+     - The chain is driven by a minimum inverter and the report states N = 0.
+     - not built yet (chain bench, row chain_4)
+   * - R14
+     - One sense amplifier cannot critically damp a 16-row line.
+     - minor
+     - A known limit of the 16 x 16 release.
+     - none yet, the 16 x 16 issue must add one
+   * - R15
+     - The 16 x 16 lane energy is about 380 fJ/bit against the 250 fJ/bit row.
+     - minor
+     - A known limit of the 16 x 16 release.
+     - none yet, the 16 x 16 issue must add one
+
+Second review
+-------------
+
+These cases were raised by reading the plan; none of the parts they concern is built yet, so none could be simulated. Each has a row in signoff/pending, and the rule it sets is given here so that the part is built to it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 30 25
+
+   * - case
+     - failing case
+     - rule for the part
+     - test or run
+   * - C1
+     - One strike on the driver of the single RESET_B net dips it low, and both reset drivers of every hardened cell then clear the whole map at once.
+     - The two reset (set) drivers of a hardened cell take separate pins, fed by separately buffered nets through macro and block, and the strike bench strikes each such net with its real driver and load.
+     - not built yet
+   * - C2
+     - With both multiplexer copies fed back from the single Q net, a strike on Q or on the slave node behind it just before an edge writes the wrong value into both master write nodes.
+     - Each multiplexer copy is fed back from a different same-value slave node through its own buffer, and Q, Q_N and every storage node are struck across the rising edge too.
+     - not built yet
+   * - C3
+     - The two reset drivers (and the two multiplexer copies at an edge) together clear the cell, but the pair strikes and the spacing probe look only at storage node pairs.
+     - Pair strikes are drawn from every internal net, with multiplexer outputs struck across an edge, and the probe measures every pair that flips the cell.
+     - not built yet
+   * - C4
+     - Read-back shifts the live map through every position again after the guard time of N (N + 1) clocks, and a constant SCAN_IN leaves every output disabled.
+     - The controller replays the same map into SCAN_IN during read-back, the guard time is 2 N (N + 1) scan clocks, and a test runs controller and macro together and checks the final map.
+     - not built yet

@@ -1,0 +1,39 @@
+# zexbar
+
+zexbar builds a crosspoint switch macro for the IHP SG13G2 open PDK. A Tcl generator reads the kit's Magic technology file, a hand-written CDL schematic for every leaf cell and a slice template, draws the leaf cells, and will tile them into an N x N switch for detector and optical-link lanes. The configuration registers are hardened against single-event upsets. The circuits follow the crosspoint switch of "Electronic Switching Techniques for Fiber Optic Networks" (Berkeley, 1988), re-sized for 1.2 V sg13_lv devices.
+
+Every view is rebuilt by make: Magic layouts and GDS, LEF, Liberty from our own ngspice runs, and Verilog models whose specify delays come from the typical Liberty. LEF, Liberty and Verilog are committed under lef/, lib/ and verilog/, and the sign-off run holds them equal to the rebuilt ones.
+
+## Status
+
+The slice template, the crosspoint cell zx_xpt_1 and the tap cell zx_tap_1 are built. Every other cell, study and fault of the plan is listed in signoff/pending, a row each with its reason, and so is every figure that is not met yet.
+
+| cell | function | size |
+|---|---|---|
+| zx_xpt_1 | crosspoint tri-state inverter, Z = !A when EN = 1 and EN_B = 0, else high impedance | see lef/zx_xpt_1.lef |
+| zx_tap_1 | slice tap and end cell with closed tie rings | see lef/zx_tap_1.lef |
+
+## Use
+
+    make          # layouts, extraction, LEF, Liberty and Verilog of the cells that exist
+    make test     # unit tests, then every view, then the sign-off run
+    make views    # copies the rebuilt LEF, Liberty and Verilog into the committed folders
+
+`make test` is what CI runs, through `.ci/run`, which first installs any missing Debian package and checks every tool.
+
+## Sign-off
+
+The project is judged by `signoff run signoff/zexbar.toml`. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed in signoff/pending with its reason, and no release is made while that list holds a row. The specification, spec/zexbar.limits.toml, is locked, and `signoff lock` holds it equal to the locked copy.
+
+## Tools
+
+| tool | used for |
+|---|---|
+| signoff | the project's sign-off: drawn, model and specification checks |
+| Magic | layouts, GDS and LEF, with the kit's technology file |
+| Netgen, KLayout | called by signoff for LVS and the kit's DRC deck |
+| ngspice | characterisation with the kit's PSP models |
+| Yosys, Icarus Verilog | Liberty and Verilog checks |
+| tclsh with tcllib | the generator, the characteriser and the unit tests |
+
+The kit is read from `$PDK_ROOT/ihp-sg13g2` (PDK=ihp-sg13g2).
