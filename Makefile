@@ -5,7 +5,8 @@ CELLS := zx_xpt_1 zx_tap_1
 CORNERS := typ_1p20V_25C slow_1p08V_125C
 CONFIG := signoff/zexbar.toml
 
-export PDK ?= ihp-sg13g2
+override PDK := ihp-sg13g2
+export PDK
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
 MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
 
