@@ -17,7 +17,7 @@ namespace eval slice {
 
     # INPUT LINE
     # Metal2 track reserved over every crosspoint, x in the crosspoint's own frame
-    variable input_track_x 0.96
+    variable input_track_x 1.92
     variable input_width 0.20
 
     # HORIZONTAL TRACKS
