@@ -5,7 +5,7 @@ CELLS := zx_xpt_1 zx_tap_1
 CORNERS := typ_1p20V_25C slow_1p08V_125C
 CONFIG := signoff/zexbar.toml
 
-export PDK ?= ihp-sg13g2
+export PDK := ihp-sg13g2
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
 MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
 
@@ -25,8 +25,9 @@ layout: $(GDS)
 
 build/gds/%.gds: layout/%.tcl template/slice.tcl $(wildcard layout/lib/*.tcl)
 	@mkdir -p build/mag build/gds build/log
+	@rm -f $@
 	$(MAGIC) $< </dev/null >build/log/layout_$*.log 2>&1 || (tail -20 build/log/layout_$*.log; false)
-	@test -s $@
+	@test -s $@ || (tail -20 build/log/layout_$*.log; false)
 
 # EXTRACTION
 extract: $(EXTRACTED)
@@ -52,9 +53,10 @@ $(MODELS) &: build/lib/zexbar_typ_1p20V_25C.lib char/models.tcl
 lef: $(LEFS)
 
 build/lef/%.lef: build/gds/%.gds layout/lef.tcl
-	@mkdir -p build/lef
+	@mkdir -p build/lef build/log
+	@rm -f $@
 	CELL=$* $(MAGIC) layout/lef.tcl </dev/null >build/log/lef_$*.log 2>&1 || (tail -20 build/log/lef_$*.log; false)
-	@test -s $@
+	@test -s $@ || (tail -20 build/log/lef_$*.log; false)
 
 # COMMITTED VIEWS
 views: all
