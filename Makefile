@@ -26,8 +26,9 @@ layout: $(GDS)
 
 build/gds/%.gds: layout/%.tcl template/slice.tcl $(wildcard layout/lib/*.tcl)
 	@mkdir -p build/mag build/gds build/log
+	@rm -f $@
 	$(MAGIC) $< </dev/null >build/log/layout_$*.log 2>&1 || (tail -20 build/log/layout_$*.log; false)
-	@test -s $@
+	@test -s $@ || (tail -20 build/log/layout_$*.log; false)
 
 # EXTRACTION
 extract: $(EXTRACTED)
@@ -53,9 +54,10 @@ $(MODELS) &: build/lib/zexbar_typ_1p20V_25C.lib char/models.tcl
 lef: $(LEFS)
 
 build/lef/%.lef: build/gds/%.gds layout/lef.tcl
-	@mkdir -p build/lef
+	@mkdir -p build/lef build/log
+	@rm -f $@
 	CELL=$* $(MAGIC) layout/lef.tcl </dev/null >build/log/lef_$*.log 2>&1 || (tail -20 build/log/lef_$*.log; false)
-	@test -s $@
+	@test -s $@ || (tail -20 build/log/lef_$*.log; false)
 
 # COMMITTED VIEWS
 views: all
