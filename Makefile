@@ -46,9 +46,9 @@ build/lib/zexbar_%.lib: $(EXTRACTED) $(wildcard char/*.tcl sim/*.tcl)
 # VERILOG
 verilog: $(MODELS)
 
-$(MODELS) &: build/lib/zexbar_typ_1p20V_25C.lib char/models.tcl
+$(MODELS) &: build/lib/zexbar_typ_1p20V_25C.lib char/verilog_models.tcl char/liberty_reader.tcl
 	@mkdir -p build/verilog
-	tclsh char/models.tcl -lib $< -out build/verilog $(CELLS)
+	tclsh char/verilog_models.tcl -lib $< -out build/verilog $(CELLS)
 
 # LEF
 lef: $(LEFS)
