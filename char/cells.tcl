@@ -1,0 +1,17 @@
+# CROSSPOINT
+# EN_B is the complement of EN in every legal state, so the two switch together
+cell zx_xpt_1 {
+    inputs {A EN EN_B}
+    pairs {EN EN_B}
+    outputs {
+        Z {function "!A" three_state "!EN | EN_B" related {A EN EN_B}}
+    }
+    leakage {"!A & EN & !EN_B" "A & EN & !EN_B" "!EN & EN_B"}
+}
+
+# TAP
+cell zx_tap_1 {
+    inputs {}
+    outputs {}
+    leakage {}
+}
