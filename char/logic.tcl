@@ -57,24 +57,41 @@ namespace eval logic {
     # Liberty's operators: ! and ' for not, & * and space for and, | + for or, ^ for xor
     proc evaluate {expression assignment} {
         set text [string map {* & + |} $expression]
-        set text [regsub -all {([A-Za-z_][A-Za-z0-9_]*)'} $text {!\1}]
-        set tokens [regexp -all -inline {[A-Za-z_][A-Za-z0-9_]*|[01]|[!&|^()]|\S} $text]
+        set tokens [regexp -all -inline {[A-Za-z_][A-Za-z0-9_]*|[01]|[!&|^()']|\S} $text]
         set tcl ""
         set ended 0
+        set openings {}
+        set group_start ""
         foreach token $tokens {
+            if {$token eq "'"} {
+                # A postfix not applies to the operand just closed
+                if {!$ended} { error "'$expression' has a ' with nothing before it" }
+                set tcl "[string range $tcl 0 [expr {$group_start - 1}]]!([string range $tcl $group_start end])"
+                continue
+            }
             set starts [regexp {^([A-Za-z_]|[01!(]$)} $token]
             if {$ended && $starts} {
                 # Two operands side by side are an AND in Liberty
                 append tcl " && "
             }
+            set here [string length $tcl]
             if {[regexp {^[A-Za-z_]} $token]} {
                 if {![dict exists $assignment $token]} {
                     error "'$expression' names $token, which has no value"
                 }
                 append tcl [dict get $assignment $token]
+                set group_start $here
             } else {
                 switch -- $token {
-                    0 - 1 - ! - ( - ) { append tcl $token }
+                    0 - 1 { append tcl $token; set group_start $here }
+                    ! { append tcl $token }
+                    ( { lappend openings $here; append tcl $token }
+                    ) {
+                        if {[llength $openings] == 0} { error "'$expression' has an unbalanced )" }
+                        set group_start [lindex $openings end]
+                        set openings [lrange $openings 0 end-1]
+                        append tcl $token
+                    }
                     & { append tcl " && " }
                     | { append tcl " || " }
                     ^ { append tcl " ^ " }

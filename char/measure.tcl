@@ -6,33 +6,48 @@ namespace eval measure {
     variable slew_low 0.2
     variable slew_high 0.8
 
-    # First time at or after 'from' where the waveform passes 'level' going in 'direction'
-    proc crossing {times values level direction {from -1e99}} {
-        set count [llength $times]
-        if {$count != [llength $values]} { error "times and values differ in length" }
+    # Every time where the waveform passes 'level' going in 'direction'
+    proc crossings {times values level direction} {
+        if {[llength $times] != [llength $values]} { error "times and values differ in length" }
+        if {$direction ni {rise fall}} { error "direction must be rise or fall, not '$direction'" }
+        set result {}
         set previous_time ""
-        set previous_value ""
-        for {set index 0} {$index < $count} {incr index} {
-            set time [lindex $times $index]
-            set value [lindex $values $index]
-            if {$previous_time ne "" && $time >= $from} {
+        foreach time $times value $values {
+            if {$previous_time ne ""} {
                 if {$direction eq "rise"} {
                     set passed [expr {$previous_value < $level && $value >= $level}]
-                } elseif {$direction eq "fall"} {
-                    set passed [expr {$previous_value > $level && $value <= $level}]
                 } else {
-                    error "direction must be rise or fall, not '$direction'"
+                    set passed [expr {$previous_value > $level && $value <= $level}]
                 }
                 if {$passed} {
                     set share [expr {($level - $previous_value) / double($value - $previous_value)}]
-                    set crossed [expr {$previous_time + $share * ($time - $previous_time)}]
-                    if {$crossed >= $from} { return $crossed }
+                    lappend result [expr {$previous_time + $share * ($time - $previous_time)}]
                 }
             }
             set previous_time $time
             set previous_value $value
         }
+        return $result
+    }
+
+    # First crossing at or after 'from'
+    proc crossing {times values level direction {from -1e99}} {
+        foreach crossed [crossings $times $values $level $direction] {
+            if {$crossed >= $from} { return $crossed }
+        }
         error "the waveform never passes [format %.4g $level] going $direction"
+    }
+
+    # Last crossing at or before 'until'
+    proc last_crossing {times values level direction until} {
+        set found ""
+        foreach crossed [crossings $times $values $level $direction] {
+            if {$crossed <= $until} { set found $crossed }
+        }
+        if {$found eq ""} {
+            error "the waveform never passes [format %.4g $level] going $direction before [format %.4g $until] s"
+        }
+        return $found
     }
 
     # Trapezoidal integral between two times
@@ -53,20 +68,6 @@ namespace eval measure {
             set total [expr {$total + 0.5 * ($at_start + $at_end) * ($end - $start)}]
         }
         return $total
-    }
-
-    # Last time before 'until' where the waveform passes 'level' going in 'direction'
-    proc last_crossing {times values level direction until} {
-        set found ""
-        set from -1e99
-        while {![catch {crossing $times $values $level $direction $from} crossed] && $crossed <= $until} {
-            set found $crossed
-            set from [expr {$crossed + 1e-18}]
-        }
-        if {$found eq ""} {
-            error "the waveform never passes [format %.4g $level] going $direction before [format %.4g $until] s"
-        }
-        return $found
     }
 
     # Delay from an input's 50 % to an output's 50 %, the output searched from 'from'

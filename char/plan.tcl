@@ -34,7 +34,7 @@ namespace eval plan {
                 if {![string is double -strict $width] || ![string is double -strict $height]} {
                     error "$lef: unreadable SIZE of $cell"
                 }
-                return [expr {$width * $height}]
+                return [expr {round($width * $height * 1e6) / 1e6}]
             }
         }
         error "$lef gives no SIZE for $cell"
@@ -94,7 +94,7 @@ namespace eval plan {
                 set level [logic::evaluate [dict get $entry function] $start]
                 dict set pulls $output [release_pulls [expr {1 - $level}]]
             }
-            set prefix [string tolower [string map {. _} $name]]
+            set prefix [string tolower [string map {. _ - _} $name]]
             set columns [concat [lmap pin $movers {string cat "v(" [string tolower $pin] ")"}] \
                 "v([string tolower $output])" "i(vvdd)"]
             lappend jobs [dict create name $name \
@@ -132,7 +132,7 @@ namespace eval plan {
                     }
                 }
                 set name "$cell.pin.[key $start].[join $movers -]"
-                set prefix [string tolower [string map {. _} $name]]
+                set prefix [string tolower [string map {. _ - _} $name]]
                 set columns [concat [lmap pin $movers {string cat "v(" [string tolower $pin] ")"}] \
                     [lmap pin $movers {string cat "i(v" [string tolower $pin] ")"}] \
                     [lmap output $outputs {string cat "v(" [string tolower $output] ")"}] "i(vvdd)"]
@@ -153,7 +153,7 @@ namespace eval plan {
                 if {[logic::enabled $entry $start]} continue
                 foreach level {0 1} {
                     set name "$cell.off.$output.[key $start].$level"
-                    set prefix [string tolower [string map {. _} $name]]
+                    set prefix [string tolower [string map {. _ - _} $name]]
                     set node [string tolower $output]
                     set columns [list "v($node)" "i(v$node)"]
                     set others [lsearch -all -inline -not -exact $outputs $output]
