@@ -10,7 +10,8 @@ namespace eval pool {
     variable state
 
     proc default_workers {} {
-        if {![catch {exec nproc} count] && [string is integer -strict $count] && $count > 0} {
+        # nproc follows OMP_NUM_THREADS, which is 1 for every ngspice run
+        if {![catch {exec env -u OMP_NUM_THREADS nproc} count] && [string is integer -strict $count] && $count > 0} {
             return $count
         }
         return 1
@@ -76,10 +77,12 @@ namespace eval pool {
         set channel [open $deck w]
         puts $channel [dict get $job deck]
         close $channel
-        file delete [file join $folder $name.log]
+        file delete [file join $folder $name.log] [file join $folder $name.err]
 
-        set command [list sh -c {cd "$1" && exec ngspice -b "$2"} sh $folder $name.sp]
-        set pipe [open |[concat $command [list 2>@1]] r]
+        # ngspice's notes on stderr interleave with stdout mid-line, so each
+        # stream is kept and parsed on its own
+        set command [list sh -c {cd "$1" && exec ngspice -b "$2" 2>"$3"} sh $folder $name.sp $name.err]
+        set pipe [open |$command r]
         fconfigure $pipe -blocking 0 -buffering line
         set state(log,$pipe) ""
         set state(lines,$pipe) 0
@@ -133,6 +136,13 @@ namespace eval pool {
         }
         if {$reason eq ""} {
             if {[catch {
+                set errors [file join $folder $name.err]
+                set channel [open $errors]
+                set error_text [read $channel]
+                close $channel
+                if {[dict size [results::parse $error_text $errors]] > 0} {
+                    error "$errors: values on the error stream"
+                }
                 set values [results::parse $log $where]
                 if {[dict exists $job expect]} {
                     results::require $values [dict get $job expect] $where

@@ -116,6 +116,18 @@ test runner-pool-garbled {an unparsed line stops the run} -body {
     fake_run {garbled}
 } -returnCodes error -match glob -result {job garbled failed: *unparsed line 'stray text'*}
 
+test runner-pool-notes {ngspice notes on the error stream are known chatter} {
+    dict get [fake_run {notes}] notes values
+} {value 1.5e-12}
+
+test runner-pool-stderr {an error on the error stream stops the run} -body {
+    fake_run {good stderr}
+} -returnCodes error -match glob -result {job stderr failed: *stderr.err:1: ngspice says 'Error: no such vector value2'*}
+
+test runner-pool-leak {a value on the error stream stops the run} -body {
+    fake_run {leak}
+} -returnCodes error -match glob -result {job leak failed: *leak.err: values on the error stream*}
+
 test runner-pool-names {a job name given twice} -body {
     fake_run {good good}
 } -returnCodes error -result {job good is given twice}
