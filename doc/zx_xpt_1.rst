@@ -41,3 +41,52 @@ Sizing
 - One finger per device keeps every gate a straight poly stripe across one rectangular active region, and the inner nodes nlow and phigh are shared diffusion with no contact.
 
 The cell is defined only with EN and EN_B complementary. With both high and A high, Z is pulled to VSS, and with both low and A low, Z is pulled to VDD. The Verilog model gives X for either state, and the sign-off entry restricts the inputs with ``legal = "EN ^ EN_B"``.
+
+Layout
+------
+
+The cell is five sites wide, 2.40 um by 3.78 um (9.07 um2, against 16.33 um2 for sg13g2_einvn_2). Each series pair shares one rectangular active region, the nMOS pair from y = 0.50 um to 1.24 um and the pMOS pair from y = 2.18 um to 3.30 um. Along each region, from left to right, lie the drain contact of Z, the switch gate, a stretch of shared diffusion, the inverting gate and the source contact strapped to its rail.
+
+.. list-table::
+   :header-rows: 1
+
+   * - devices
+     - gate
+     - gate centre x (um)
+   * - MNS, MPS
+     - EN on the nMOS and EN_B on the pMOS, two stripes in one column
+     - 0.735
+   * - MNI, MPI
+     - A, one stripe across both regions
+     - 1.600
+
+The gate contacts sit in the gap between the regions. The EN and EN_B pins are Metal1 plates over the nMOS and pMOS pairs, where the shared diffusion carries no contact. The cell draws no Metal2, so the input track at x = 1.92 um (``slice::input_track_x``) stays free, and both enables are reached on the flip-flop's side of it.
+
+The rails are tied as in the kit's cells, with nSD diffusion under VDD and pSD diffusion under VSS and one contact per site, rather than with Magic's ntap and ptap types, which make Magic write nBuLay. The pSD bands that run 0.07 um past both sides are written as the cell's MASKHINTS_PSD property, so the GDS carries the kit's bands.
+
+Pin access
+----------
+
+Every pin covers the listed points with room for a Via1. Points are Metal2 tracks (x = 0.48 k) and Metal1 rows (y = 0.42 k) in the cell's own frame.
+
+.. list-table::
+   :header-rows: 1
+
+   * - pin
+     - points (x, y) in um
+     - reached by
+   * - A
+     - (1.92, 1.68)
+     - Via1 from the input track
+   * - EN
+     - x 0.96 or 1.44, y 0.84 or 1.26
+     - jumper from Q
+   * - EN_B
+     - x 0.96 or 1.44, y 2.10, 2.52 or 2.94
+     - jumper from Q_N
+   * - Z
+     - (0.48, 1.68)
+     - Via1 and Via2 stack to the output line on Metal3 track 4
+   * - VDD, VSS
+     - rails over the whole width
+     - abutment

@@ -10,8 +10,10 @@ The slice template, the crosspoint cell zx_xpt_1 and the tap cell zx_tap_1 are b
 
 | cell | function | size |
 |---|---|---|
-| zx_xpt_1 | crosspoint tri-state inverter, Z = !A when EN = 1 and EN_B = 0, else high impedance | see lef/zx_xpt_1.lef |
-| zx_tap_1 | slice tap and end cell with closed tie rings | see lef/zx_tap_1.lef |
+| zx_xpt_1 | crosspoint tri-state inverter, Z = !A when EN = 1 and EN_B = 0, else high impedance | 5 sites, 2.40 x 3.78 um |
+| zx_tap_1 | slice tap and end cell with closed tie rings | 3 sites, 1.44 x 3.78 um |
+
+The notes in doc/ give the crosspoint's sizing and layout, the characteriser and its cross-check, and the design review with the test or run that covers each finding.
 
 ## Use
 
