@@ -13,5 +13,5 @@ proc ::tcltest::cleanupTestsHook {} {
     set ::failed $numTests(Failed)
 }
 ::tcltest::runAllTests
-puts "unit tests: $passed passed, $failed failed"
+puts "tests: $passed passed, $failed failed"
 exit [expr {$failed > 0 || $passed == 0}]
