@@ -197,7 +197,6 @@ namespace eval characterise {
 
         set jobs {}
         set areas {}
-        array unset plan::readers
         set plan::readers {}
         foreach cell [dict get $options cells_list] {
             set description [logic::description $cell]

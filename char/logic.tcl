@@ -237,13 +237,4 @@ namespace eval logic {
         }
         return [join $terms &]
     }
-
-    # The legal vectors that satisfy a condition
-    proc matching {description expression} {
-        set result {}
-        foreach vector [vectors $description] {
-            if {[evaluate $expression $vector]} { lappend result $vector }
-        }
-        return $result
-    }
 }

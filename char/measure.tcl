@@ -114,13 +114,4 @@ namespace eval measure {
         }
         return $best
     }
-
-    proc least {values} {
-        if {[llength $values] == 0} { error "no values to pick from" }
-        set best [lindex $values 0]
-        foreach value $values {
-            if {$value < $best} { set best $value }
-        }
-        return $best
-    }
 }

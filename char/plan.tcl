@@ -41,11 +41,12 @@ namespace eval plan {
     }
 
     proc check_ports {description ports cell} {
-        foreach pin [concat [dict get $description inputs] [dict keys [dict get $description outputs]] VDD VSS] {
+        set described [concat [dict get $description inputs] [dict keys [dict get $description outputs]] VDD VSS]
+        foreach pin $described {
             if {$pin ni $ports} { error "$cell: port $pin of the description is not in the netlist ($ports)" }
         }
         foreach port $ports {
-            if {$port ni [concat [dict get $description inputs] [dict keys [dict get $description outputs]] VDD VSS]} {
+            if {$port ni $described} {
                 error "$cell: netlist port $port has no description"
             }
         }
@@ -55,6 +56,11 @@ namespace eval plan {
     # Each job is one ngspice run. 'readers' keeps, for each job, what its
     # waveforms mean, so that collect can turn them into figures.
     variable readers
+
+    # ngspice vector names take no dots or dashes
+    proc prefix {name} {
+        return [string tolower [string map {. _ - _} $name]]
+    }
 
     proc key {vector} {
         return [join [lmap {pin value} $vector {string cat $pin $value}] _]
@@ -94,7 +100,7 @@ namespace eval plan {
                 set level [logic::evaluate [dict get $entry function] $start]
                 dict set pulls $output [release_pulls [expr {1 - $level}]]
             }
-            set prefix [string tolower [string map {. _ - _} $name]]
+            set prefix [prefix $name]
             set columns [concat [lmap pin $movers {string cat "v(" [string tolower $pin] ")"}] \
                 "v([string tolower $output])" "i(vvdd)"]
             lappend jobs [dict create name $name \
@@ -132,7 +138,7 @@ namespace eval plan {
                     }
                 }
                 set name "$cell.pin.[key $start].[join $movers -]"
-                set prefix [string tolower [string map {. _ - _} $name]]
+                set prefix [prefix $name]
                 set columns [concat [lmap pin $movers {string cat "v(" [string tolower $pin] ")"}] \
                     [lmap pin $movers {string cat "i(v" [string tolower $pin] ")"}] \
                     [lmap output $outputs {string cat "v(" [string tolower $output] ")"}] "i(vvdd)"]
@@ -153,7 +159,7 @@ namespace eval plan {
                 if {[logic::enabled $entry $start]} continue
                 foreach level {0 1} {
                     set name "$cell.off.$output.[key $start].$level"
-                    set prefix [string tolower [string map {. _ - _} $name]]
+                    set prefix [prefix $name]
                     set node [string tolower $output]
                     set columns [list "v($node)" "i(v$node)"]
                     set others [lsearch -all -inline -not -exact $outputs $output]

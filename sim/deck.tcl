@@ -68,9 +68,4 @@ namespace eval deck {
         close $channel
         return "$text\nset num_threads=1\n"
     }
-
-    # Piecewise-linear points as ngspice wants them inside alter [ ... ]
-    proc pwl_list {points} {
-        return "\[ [join [lmap value $points {format %.6g $value}] { }] \]"
-    }
 }

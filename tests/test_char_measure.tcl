@@ -61,8 +61,6 @@ test measure-settled {an output that stops short of its rail fails} -body {
 # PICKS
 test measure-greatest-first {greatest, larger value first} { measure::greatest {3.5 2.0} } 3.5
 test measure-greatest-last {greatest, larger value last} { measure::greatest {2.0 3.5} } 3.5
-test measure-least-first {least, smaller value first} { measure::least {2.0 3.5} } 2.0
-test measure-least-last {least, smaller value last} { measure::least {3.5 2.0} } 2.0
 test measure-greatest-empty {nothing to pick from} -body {
     measure::greatest {}
 } -returnCodes error -result {no values to pick from}
