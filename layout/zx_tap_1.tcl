@@ -4,7 +4,6 @@ foreach file [lsort [glob [file join $root layout lib *.tcl]]] {
     source $file
 }
 
-random seed 1
 
 leaf::build zx_tap_1 {
     set width [expr {3 * $slice::pitch}]

@@ -115,7 +115,10 @@ proc leaf::build {cell body} {
     magic::quit -noprompt
 }
 
+# The kit's .magicrc seeds Magic's random numbers from the clock, so a fixed
+# seed keeps the written GDS the same from run to run
 proc leaf::start {cell} {
+    magic::random seed 1
     magic::units microns
     magic::snap internal
     magic::load $cell -silent
