@@ -61,11 +61,13 @@ namespace eval bench {
     #   start: input vector before the edge; movers: the inputs that ramp
     #   points: list of {slew_ns load_pf}; pulls: output -> {pull0 pwl, pull1 pwl}
     #   fixed: extra deck lines; driven: output -> source pwl points in place of a load
+    #   levels: input -> {low high} where it does not swing rail to rail
     proc transient_deck {corner title netlist cell ports start movers points columns prefix args} {
         variable edge_start
         variable steps_per_run
-        set options [dict merge {pulls {} fixed {} driven {} outputs {}} $args]
+        set options [dict merge {pulls {} fixed {} driven {} outputs {} levels {}} $args]
         set vdd [dict get $corner vdd]
+        set levels [dict get $options levels]
 
         set lines [list [deck::header $corner $title]]
         lappend lines ".include \"$netlist\""
@@ -75,7 +77,7 @@ namespace eval bench {
         lassign [lindex $points 0] first_slew first_load
         dict for {pin level} $start {
             set node [string tolower $pin]
-            lappend lines "v$node $node 0 pwl([join [source_points $pin $level $movers $first_slew $vdd] { }])"
+            lappend lines "v$node $node 0 pwl([join [source_points $pin $level $movers $first_slew $vdd $levels] { }])"
         }
         foreach output [dict get $options outputs] {
             set node [string tolower $output]
@@ -105,8 +107,8 @@ namespace eval bench {
         lappend lines "  let ramp_end = $edge_start + point_ramp\[k\]"
         foreach pin $movers {
             set node [string tolower $pin]
-            set from [expr {[dict get $start $pin] ? $vdd : 0}]
-            set to [expr {$vdd - $from}]
+            set from [levels::voltage $levels $pin [dict get $start $pin] $vdd]
+            set to [levels::voltage $levels $pin [expr {![dict get $start $pin]}] $vdd]
             lappend lines "  alter @v$node\[pwl\] = \[ 0 $from $edge_start $from \$&ramp_end $to 1 $to \]"
         }
         lappend lines "  let cap = point_load\[k\]"
@@ -128,14 +130,15 @@ namespace eval bench {
         return [join $lines \n]
     }
 
-    # A straight ramp for a moving pin, a constant for the others
-    proc source_points {pin level movers slew_ns vdd} {
+    # A straight ramp for a moving pin, a constant for the others. A pin with
+    # its own levels keeps the ramp time of the full-rail slew, as sign-off does.
+    proc source_points {pin level movers slew_ns vdd {levels {}}} {
         variable edge_start
-        set from [expr {$level ? $vdd : 0}]
+        set from [levels::voltage $levels $pin $level $vdd]
         if {$pin ni $movers} {
             return [list 0 $from 1 $from]
         }
-        set to [expr {$vdd - $from}]
+        set to [levels::voltage $levels $pin [expr {!$level}] $vdd]
         return [list 0 $from $edge_start $from [expr {$edge_start + [ramp_time $slew_ns]}] $to 1 $to]
     }
 
@@ -152,8 +155,10 @@ namespace eval bench {
     }
 
     # LEAKAGE DECK
-    # One instance per state, each with its own sources, and one operating point
-    proc leakage_deck {corner title netlist cell ports states} {
+    # One instance per state, each with its own sources, and one operating point.
+    # Every source that sits above 0 V counts, since a driven input such as a
+    # sense amplifier's line can draw static current.
+    proc leakage_deck {corner title netlist cell ports states {levels {}}} {
         set vdd [dict get $corner vdd]
         set lines [list [deck::header $corner $title]]
         lappend lines ".include \"$netlist\""
@@ -164,7 +169,7 @@ namespace eval bench {
             lappend lines "vvdd vdd 0 $vdd" "vvss vss 0 0"
             dict for {pin level} $state {
                 set node [string tolower $pin]
-                lappend lines "v$node $node 0 [expr {$level ? $vdd : 0}]"
+                lappend lines "v$node $node 0 [levels::voltage $levels $pin $level $vdd]"
             }
             lappend lines ".ends" "x$index state$index"
             incr index
@@ -174,7 +179,8 @@ namespace eval bench {
         foreach state $states {
             set terms [list "- $vdd * i(v.x$index.vvdd)"]
             dict for {pin level} $state {
-                if {$level} { lappend terms "- $vdd * i(v.x$index.v[string tolower $pin])" }
+                set voltage [levels::voltage $levels $pin $level $vdd]
+                if {$voltage != 0} { lappend terms "- $voltage * i(v.x$index.v[string tolower $pin])" }
             }
             lappend lines "let leakage$index = [join $terms { }]"
             lappend lines "print leakage$index"

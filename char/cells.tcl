@@ -15,3 +15,14 @@ cell zx_tap_1 {
     outputs {}
     leakage {}
 }
+
+# SENSE AMPLIFIER
+# A is the row line. The characteriser ramps it rail to rail, as Liberty
+# assumes; with EN high the feedback gate then draws static current from it.
+cell zx_tia_1 {
+    inputs {A EN}
+    outputs {
+        Y {function "A & EN" related {A EN}}
+    }
+    leakage {"!EN" "!A & EN" "A & EN"}
+}

@@ -1,6 +1,6 @@
 set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
-foreach file {sim/corner.tcl sim/deck.tcl sim/pool.tcl
+foreach file {sim/corner.tcl sim/deck.tcl sim/pool.tcl char/levels.tcl
               char/logic.tcl char/measure.tcl char/bench.tcl char/plan.tcl char/figures.tcl char/liberty.tcl} {
     source [file join $root $file]
 }
@@ -9,12 +9,12 @@ namespace eval characterise {
 
     proc usage {} {
         return "usage: tclsh char/characterise.tcl -corner CORNER \[-jobs N\] -out FILE.lib\
-            \[-limits FILE\] \[-cells FILE\] \[-netlists DIR\] \[-lef DIR\] \[-run DIR\] CELL ..."
+            \[-limits FILE\] \[-config FILE\] \[-cells FILE\] \[-netlists DIR\] \[-lef DIR\] \[-run DIR\] CELL ..."
     }
 
     proc options {arguments} {
         set options [dict create corner "" jobs [pool::default_workers] out "" \
-            limits spec/zexbar.limits.toml cells char/cells.tcl netlists build/extracted \
+            limits spec/zexbar.limits.toml config signoff/zexbar.toml cells char/cells.tcl netlists build/extracted \
             lef build/lef run ""]
         set cells {}
         while {[llength $arguments] > 0} {
@@ -109,6 +109,10 @@ namespace eval characterise {
             set groups {}
             foreach run $pins {
                 if {$pin ni [dict get $run movers]} continue
+                # With the amplifier enabled, its line's source current is the
+                # transresistance current, not a charge, so only runs that move
+                # no output give such a pin's capacitance
+                if {[dict exists $run levels $pin] && ![dict get $run quiet]} continue
                 set start [dict get $run start]
                 set capacitance [expr {abs([dict get $run capacitances $pin]) * 1e12}]
                 set edge [expr {[dict get $start $pin] ? "fall" : "rise"}]
@@ -204,7 +208,8 @@ namespace eval characterise {
             set ports [plan::ports $netlist $cell]
             plan::check_ports $description $ports $cell
             dict set areas $cell [plan::area [file join [dict get $options lef] $cell.lef] $cell]
-            lappend jobs {*}[plan::jobs $cell $description $corner $netlist $ports]
+            set levels [levels::read [dict get $options config] $cell [dict get $corner vdd]]
+            lappend jobs {*}[plan::jobs $cell $description $corner $netlist $ports $levels]
         }
 
         set started [clock milliseconds]

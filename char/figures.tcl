@@ -25,15 +25,30 @@ namespace eval figures {
         return [expr {$total - [lindex $power 0] * $span}]
     }
 
-    # Charge delivered by a pin's source over its swing
-    proc capacitance {wave pin vdd} {
+    # Charge delivered by a pin's source over its swing, which must reach at
+    # least half of the expected one. A pin with a resistive path (a sense
+    # amplifier's line) also draws static current, which is taken out as a
+    # straight line in the pin's voltage between its two settled values.
+    proc capacitance {wave pin vdd {expected ""}} {
+        if {$expected eq ""} { set expected $vdd }
         set times [dict get $wave time]
         set currents [lmap current [dict get $wave [current $pin]] {expr {-$current}}]
-        set charge [measure::integral $times $currents [lindex $times 0] [lindex $times end]]
         set values [dict get $wave [node $pin]]
         set swing [expr {[lindex $values end] - [lindex $values 0]}]
-        if {abs($swing) < 0.5 * $vdd} { error "pin $pin did not swing" }
+        if {abs($swing) < 0.5 * $expected} { error "pin $pin did not swing" }
+        set charge [measure::integral $times \
+            [static_removed $values $currents] [lindex $times 0] [lindex $times end]]
         return [expr {$charge / $swing}]
+    }
+
+    proc static_removed {values currents} {
+        set first [lindex $values 0]
+        set swing [expr {[lindex $values end] - $first}]
+        set start [lindex $currents 0]
+        set step [expr {[lindex $currents end] - $start}]
+        return [lmap value $values current $currents {
+            expr {$current - $start - $step * ($value - $first) / $swing}
+        }]
     }
 
     # TABLE RUNS
@@ -61,7 +76,7 @@ namespace eval figures {
                             set target [expr {$edge eq "rise" ? $vdd : 0.0}]
                             measure::settled $out $target $vdd "[string tolower $output]"
                             set delay [measure::delay $times [dict get $wave [node $pin]] $pin_edge \
-                                $out $edge $vdd $bench::edge_start]
+                                $out $edge $vdd $bench::edge_start [middle $reader $pin $vdd]]
                             set slew [measure::slew $times $out $edge $vdd $bench::edge_start]
                             set energy [internal_energy $wave $vdd]
                             if {$edge eq "rise"} {
@@ -82,6 +97,17 @@ namespace eval figures {
             incr k
         }
         return $result
+    }
+
+    proc pin_levels {reader pin vdd} {
+        set levels [expr {[dict exists $reader levels] ? [dict get $reader levels] : {}}]
+        return [list [levels::voltage $levels $pin 0 $vdd] [levels::voltage $levels $pin 1 $vdd]]
+    }
+
+    # An input's delay threshold is the middle of its own swing
+    proc middle {reader pin vdd} {
+        lassign [pin_levels $reader $pin $vdd] low high
+        return [expr {($low + $high) / 2.0}]
     }
 
     proc arc_key {arc} {
@@ -116,7 +142,8 @@ namespace eval figures {
             if {[catch {
                 if {$slew == $bench::probe_slew} {
                     foreach pin [dict get $reader movers] {
-                        dict set capacitances $pin [capacitance $wave $pin $vdd]
+                        lassign [pin_levels $reader $pin $vdd] low high
+                        dict set capacitances $pin [capacitance $wave $pin $vdd [expr {$high - $low}]]
                     }
                 }
                 lappend energies [internal_energy $wave $vdd]

@@ -71,10 +71,11 @@ namespace eval measure {
     }
 
     # Delay from an input's 50 % to an output's 50 %, the output searched from 'from'
-    proc delay {times input input_edge output output_edge vdd {from -1e99}} {
+    proc delay {times input input_edge output output_edge vdd {from -1e99} {input_level ""}} {
         variable delay_share
         set level [expr {$delay_share * $vdd}]
-        set start [crossing $times $input $level $input_edge $from]
+        if {$input_level eq ""} { set input_level $level }
+        set start [crossing $times $input $input_level $input_edge $from]
         set end [crossing $times $output $level $output_edge $from]
         return [expr {$end - $start}]
     }

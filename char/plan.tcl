@@ -66,7 +66,7 @@ namespace eval plan {
         return [join [lmap {pin value} $vector {string cat $pin $value}] _]
     }
 
-    proc jobs {cell description corner netlist ports} {
+    proc jobs {cell description corner netlist ports {levels {}}} {
         variable readers
         set vdd [dict get $corner vdd]
         set outputs [dict keys [dict get $description outputs]]
@@ -105,10 +105,10 @@ namespace eval plan {
                 "v([string tolower $output])" "i(vvdd)"]
             lappend jobs [dict create name $name \
                 deck [bench::transient_deck $corner $name $netlist $cell $ports $start $movers \
-                    $points $columns $prefix outputs $outputs pulls $pulls] \
+                    $points $columns $prefix outputs $outputs pulls $pulls levels $levels] \
                 expect {}]
             dict set readers $name [dict create type table prefix $prefix columns $columns \
-                output $output arcs $arcs start $start points $points]
+                output $output arcs $arcs start $start points $points levels $levels]
         }
 
         # Pins: every input group from every legal state, at the mid load over the slews
@@ -144,10 +144,10 @@ namespace eval plan {
                     [lmap output $outputs {string cat "v(" [string tolower $output] ")"}] "i(vvdd)"]
                 lappend jobs [dict create name $name \
                     deck [bench::transient_deck $corner $name $netlist $cell $ports $start $movers \
-                        $pin_points $columns $prefix outputs $outputs pulls $pulls] \
+                        $pin_points $columns $prefix outputs $outputs pulls $pulls levels $levels] \
                     expect {}]
                 dict set readers $name [dict create type pin prefix $prefix columns $columns \
-                    movers $movers start $start quiet $quiet points $pin_points]
+                    movers $movers start $start quiet $quiet points $pin_points levels $levels]
             }
         }
 
@@ -180,7 +180,7 @@ namespace eval plan {
         if {[llength $states] == 0} { set states [list {}] }
         set name "$cell.leakage"
         lappend jobs [dict create name $name \
-            deck [bench::leakage_deck $corner $name $netlist $cell $ports $states] \
+            deck [bench::leakage_deck $corner $name $netlist $cell $ports $states $levels] \
             expect [lmap index [lsearch -all $states *] {string cat leakage $index}]]
         dict set readers $name [dict create type leakage states $states]
 

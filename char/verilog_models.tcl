@@ -5,7 +5,8 @@ namespace eval verilog_models {
     # FUNCTIONS OF THE CELLS
     # Each entry gives the ports in order and the body of the model. An illegal
     # enable pair (EN equal to EN_B) gives X, because the transistors then fight
-    # or pull the output to one rail.
+    # or pull the output to one rail. A floating row line (A = z) gives X on an
+    # enabled amplifier through the AND itself.
     variable cells {
         zx_xpt_1 {
             summary "Crosspoint tri-state inverter."
@@ -13,6 +14,14 @@ namespace eval verilog_models {
             outputs {Z}
             body {
                 "  assign Z = (EN & ~EN_B) ? ~A : (~EN & EN_B) ? 1'bz : 1'bx;"
+            }
+        }
+        zx_tia_1 {
+            summary "Sense amplifier with standby, Y = A & EN."
+            inputs {A EN}
+            outputs {Y}
+            body {
+                "  assign Y = A & EN;"
             }
         }
         zx_tap_1 {

@@ -1,7 +1,7 @@
 package require tcltest 2
 namespace import ::tcltest::*
 set root [file dirname [file dirname [file normalize [info script]]]]
-foreach file {sim/results.tcl sim/deck.tcl char/logic.tcl char/measure.tcl char/bench.tcl
+foreach file {sim/results.tcl sim/corner.tcl sim/deck.tcl char/levels.tcl char/logic.tcl char/measure.tcl char/bench.tcl
               char/plan.tcl char/figures.tcl char/liberty.tcl} {
     source [file join $root $file]
 }

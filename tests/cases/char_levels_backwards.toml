@@ -1,0 +1,3 @@
+[[cell]]
+name = "sense_cell"
+levels = {A = ["vdd/2 + 0.15", "vdd/2 - 0.15"]}

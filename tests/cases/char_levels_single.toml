@@ -1,0 +1,3 @@
+[[cell]]
+name = "sense_cell"
+levels = {A = ["0.45"]}
