@@ -1,0 +1,376 @@
+zx_tia_1, the sense amplifier
+=============================
+
+zx_tia_1 sits at the end of every output line. It is the transresistance amplifier of Figure 4.27 in "Electronic Switching Techniques for Fiber Optic Networks" (section 4.4.7), an inverter with a CMOS transmission gate from its output back to its input. The inverter biases itself, and with it the line, at its own logic threshold. The current of the one enabled crosspoint on the line flows through the feedback gate, so the line moves only a little while the sense node swings by the current times the gate's resistance. A NOR2 gated by the enable restores the sense node to full swing, and the cell gives Y = A & EN.
+
+.. list-table::
+   :header-rows: 1
+
+   * - port
+     - direction
+     - function
+   * - A
+     - input
+     - the output line, held near the logic threshold while enabled
+   * - EN
+     - input
+     - enable, high for an active row
+   * - Y
+     - output
+     - restored data, A & EN
+   * - VDD, VSS
+     - supply
+     - 1.2 V and ground
+
+Every device has L = 0.13 um and one finger per device. A multiplier m gives the number of devices in parallel.
+
+.. list-table::
+   :header-rows: 1
+
+   * - device
+     - gate
+     - between
+     - W (um)
+     - m
+   * - MNE
+     - EN
+     - VSS and en_b
+     - 0.50
+     - 1
+   * - MPE
+     - EN
+     - VDD and en_b
+     - 0.74
+     - 1
+   * - MNA
+     - A
+     - VSS and sense
+     - 0.74
+     - 3
+   * - MPA
+     - A
+     - VDD and sense
+     - 1.00
+     - 3
+   * - MNF
+     - EN
+     - A and sense
+     - 0.74
+     - 1
+   * - MPF
+     - en_b
+     - A and sense
+     - 1.12
+     - 1
+   * - MND1
+     - en_b
+     - A and the inner node pull
+     - 0.30
+     - 1
+   * - MND2
+     - en_b
+     - pull and VSS
+     - 0.30
+     - 1
+   * - MPN1
+     - en_b
+     - VDD and the inner node nor_p
+     - 1.12
+     - 1
+   * - MPN2
+     - sense
+     - nor_p and Y
+     - 1.12
+     - 1
+   * - MNN1
+     - sense
+     - Y and VSS
+     - 0.64
+     - 1
+   * - MNN2
+     - en_b
+     - Y and VSS
+     - 0.50
+     - 1
+
+MNE and MPE form the enable inverter, MNA and MPA the sense inverter, MNF and MPF the feedback gate, MND1 and MND2 the standby pull-down, and the last four the restoring NOR2.
+
+Normal operation
+----------------
+
+With EN high, en_b is low, both feedback devices conduct and the pull-down is off. With no input current the sense inverter settles with A and sense at its logic threshold, where both of its devices are in saturation and its gain is highest. The NOR2 sees en_b low and acts as an inverter from sense to Y.
+
+An enabled crosspoint sources or sinks a current into the line. That current has to pass through the feedback gate to the sense node and return through the inverter, so the line moves by the current times the input resistance of equation 4.26 and the sense node by about the current times the gate's resistance (4.27). The NOR2's threshold is sized to the sense inverter's threshold, so the sense swing crosses it in both directions and Y follows A.
+
+The state of an enabled row with no crosspoint on is illegal (design review R1). It leaves the line, the sense node and the NOR2 input at the threshold, and Y is then undefined.
+
+Standby
+-------
+
+With EN low, en_b is high. The feedback gate is off, MND1 and MND2 pull the line to VSS and the sense node goes to VDD. MNN2 holds Y low whatever the sense node does. Every inverter and NOR2 input then sits at a rail, so the disabled cell draws only leakage.
+
+Sense inverter ratio
+--------------------
+
+We use three 1.00 um pMOS over three 0.74 um nMOS, a width ratio of 1.35. Three devices in parallel give a transconductance well above the feedback gate's conductance (754 uS against 120 uS at tt), as 4.27 needs for a transresistance close to the gate's resistance.
+
+At the threshold both devices run with the drain at about VDD/2 and the gate only some 0.1 V above V_T, so we characterise them there. Each device is swept alone with its drain at VDD/2 and its source and body on the rail, 0.74 um nMOS and 1.00 um pMOS at L = 0.13 um, in 5 mV steps. The definitions are these:
+
+- V_T and k_S (A2.4) come from the least-squares tangent of I_DS over V_GS = VDD/2 +- 50 mV. V_T is where the tangent reaches zero current, and k_S is its slope divided by W/L.
+- V_T and k' for the long-channel law (A2.1) come from the same fit on the square root of I_DS, so that k'/2 (W/L) is the square of its slope.
+
+.. list-table:: Device parameters (study/threshold_hand.tcl)
+   :header-rows: 1
+
+   * - parameter
+     - typ_1p20V_25C
+     - slow_1p08V_125C
+   * - V_Tn, A2.4 (V)
+     - 0.5025
+     - 0.4536
+   * - abs(V_Tp), A2.4 (V)
+     - 0.4900
+     - 0.4450
+   * - k_Sn (uA/V per square)
+     - 23.64
+     - 12.24
+   * - k_Sp (uA/V per square)
+     - 15.28
+     - 8.15
+   * - V_Tn, A2.1 (V)
+     - 0.4090
+     - 0.3717
+   * - abs(V_Tp), A2.1 (V)
+     - 0.3839
+     - 0.3543
+   * - k'n (uA/V2)
+     - 123.3
+     - 72.4
+   * - k'p (uA/V2)
+     - 70.6
+     - 43.7
+   * - beta_R of the drawn inverter, A2.7
+     - 0.873
+     - 0.900
+   * - beta_R of the drawn inverter, A2.3
+     - 0.774
+     - 0.817
+
+With V_Tn above abs(V_Tp), A2.6 puts the threshold at VDD/2 for a beta_R a little below one, 0.89 at tt and 0.91 at ss from these parameters. The drawn ratio gives 0.873 and 0.900, close to both. The threshold is set mostly by the devices' thresholds and moves little with the ratio. A threefold change of the width ratio, from 1 to 3, moves it by 55 mV at tt and 48 mV at ss. A wider pMOS would buy little and would add input capacitance to the line.
+
+Threshold
+---------
+
+The table compares the simulated threshold of the schematic inverter, input tied to output, with A2.6 and A2.2. The nMOS is 0.74 um and the pMOS width sets the ratio. The row at 1.35 is the drawn inverter, and its three-device version in the cell gives the same figure.
+
+.. list-table:: V_LT in V (study/threshold_hand.tcl)
+   :header-rows: 1
+
+   * - p/n width
+     - typ sim
+     - typ A2.6
+     - typ A2.2
+     - slow sim
+     - slow A2.6
+     - slow A2.2
+   * - 0.50
+     - 0.5478
+     - 0.5532
+     - 0.5509
+     - 0.4933
+     - 0.4989
+     - 0.4973
+   * - 1.00
+     - 0.5843
+     - 0.5840
+     - 0.5844
+     - 0.5264
+     - 0.5261
+     - 0.5265
+   * - 1.35
+     - 0.5998
+     - 0.5992
+     - 0.5995
+     - 0.5400
+     - 0.5395
+     - 0.5398
+   * - 2.00
+     - 0.6196
+     - 0.6195
+     - 0.6195
+     - 0.5571
+     - 0.5572
+     - 0.5571
+   * - 3.00
+     - 0.6394
+     - 0.6394
+     - 0.6399
+     - 0.5743
+     - 0.5745
+     - 0.5748
+
+The drawn inverter's threshold is 0.2 mV below VDD/2 at tt and within 0.1 mV of it at ss. The feedback gate study also ties it at the slow process, 1.08 V and -40 C, and finds 0.5391 V, 0.9 mV below VDD/2.
+
+Notes on the comparison:
+
+- A2.6 agrees with the simulation to within 1 mV from a ratio of 1 to 3 at both corners. At 0.5 it is 5.4 mV (tt) and 5.6 mV (ss) high. The 0.37 um pMOS there is much narrower than the 1.00 um device the parameters came from, and the beta_R that would fit the simulation is 14 to 16 % below the one from A2.7.
+- A factor of 2 in beta_R would move A2.6's threshold of the drawn inverter by 35 mV at tt and 31 mV at ss, which the table would show at once. The script also stops if the simulated or either predicted threshold fails to rise with the ratio, which is what a p and n swapped in beta_R or in the deck would give.
+- A2.2 agrees as closely as A2.6 (worst 3.1 mV at tt and 4.0 mV at ss, both at 0.5). Both laws are fitted at the same bias, and near it they describe the same curve. Their threshold voltages differ by about 0.1 V, so the contrast between the two laws drawn in Figure A2.1, which uses one set of thresholds for both, does not appear here.
+
+Feedback gate
+-------------
+
+The gate is drawn with the crosspoint's own widths, 0.74 um nMOS and 1.12 um pMOS. Its conductance G_f is measured with the nMOS gate at VDD, the pMOS gate at VSS and both terminals at VDD/2, by a DC step of +-1 mV. The sense inverter's g_m and G_o are measured with its input and output at its own threshold, by the same step on the input and on the output. The 1.0 um by 1.0 um gate is included because the estimate behind design review R5 used it.
+
+.. list-table:: Small-signal figures (study/feedback_gate.tcl)
+   :header-rows: 1
+
+   * - figure
+     - tt, 1.2 V, 25 C
+     - ss, 1.08 V, 125 C
+     - ss, 1.08 V, -40 C
+   * - G_f, drawn gate (uS)
+     - 119.5
+     - 53.7
+     - 4.7
+   * - G_f, 1.0 um by 1.0 um gate (uS)
+     - 140.5
+     - 62.7
+     - 6.0
+   * - g_m, sense inverter (uS)
+     - 753.8
+     - 394.7
+     - 147.9
+   * - G_o, sense inverter (uS)
+     - 43.7
+     - 24.8
+     - 6.9
+   * - transresistance, 4.27 (kOhm)
+     - -6.66
+     - -15.1
+     - -197
+   * - input resistance, 4.26 (kOhm)
+     - 1.71
+     - 3.48
+     - 16.0
+
+The 1.0 um gate gives 62.7 uS at ss 125 C and 6.0 uS at ss -40 C, in line with that estimate.
+
+R5 holds as stated. At the slow process and 1.08 V each feedback device has about 0.54 V of gate drive, only some 0.1 V above the thresholds measured at 125 C, and the thresholds rise further in the cold. Going from 125 C to -40 C costs the drawn gate a factor of 11 (25 from tt). The inverter's transconductance falls by a factor of 2.7 over the same step, so at -40 C the transresistance is about 30 times that at tt. In the small-signal picture about 3 uA of crosspoint current would then move the sense node by VDD/2, and the amplifier limits rather than amplifies.
+
+The gate size sits between two limits:
+
+- A wider gate lowers the transresistance, so the sense swing shrinks with it. At tt, where the gate conducts most, the swing must still carry the NOR2 clearly past its threshold in both directions.
+- A narrower gate raises the transresistance until one inverter device leaves saturation at the ends of the swing. The gain then falls, the line's input resistance rises and the line swing grows towards the 40 % of VDD of line_swing.
+
+These limits were not simulated in this study. The lane bench will judge the drawn gate with lane_delay, lane_eye and line_swing, and the cold case with lane_delay_cold and lane_eye_cold. The gate will be resized at the cold corner if those rows fail.
+
+Damping
+-------
+
+We evaluate the critical damping condition of section 4.4.7 for a 4-row line at the same three cases. C_i is the line plus the amplifier's input, and C_o is the sense node. The capacitances are rough:
+
+- The line is taken as 8 fF, the wire and the drains of four crosspoints. This is an estimate and not extracted.
+- The amplifier's input, C_o and the capacitance C_f between A and sense come from an AC run at 1 GHz of the whole schematic cell at its own bias, each node driven in turn while the other is held. Y is unloaded. C_o includes the NOR2's input, which sits at its threshold at this bias and shows its Miller capacitance.
+
+.. list-table:: Damping for a 4-row line (study/feedback_gate.tcl)
+   :header-rows: 1
+
+   * - figure
+     - tt, 1.2 V, 25 C
+     - ss, 1.08 V, 125 C
+     - ss, 1.08 V, -40 C
+   * - C_i, line and amplifier input (fF)
+     - 15.3
+     - 14.8
+     - 14.1
+   * - amplifier input (fF)
+     - 7.3
+     - 6.8
+     - 6.1
+   * - C_o (fF)
+     - 13.8
+     - 9.1
+     - 5.9
+   * - C_f (fF)
+     - 2.6
+     - 2.5
+     - 2.7
+   * - C_i/C_o against g_m/G_o (4.30)
+     - 1.1 against 17.2
+     - 1.6 against 15.9
+     - 2.4 against 21.3
+   * - C_i (G_f + G_o)^2 / 4 C_o g_m G_f (4.28)
+     - 0.082
+     - 0.118
+     - 0.117
+   * - critical G_f, roots of 4.29 (uS)
+     - 0.7 and 2616
+     - 0.7 and 925
+     - 0.2 and 232
+   * - damping factor, 4.28
+     - 0.29
+     - 0.34
+     - 0.34
+   * - damping factor, two poles with C_f
+     - 0.60
+     - 0.65
+     - 0.97
+   * - natural frequency of the pole pair (GHz)
+     - 2.90
+     - 1.71
+     - 0.37
+
+Condition 4.30 holds at all three cases, so a critically damping G_f exists. The drawn gate lies between the two roots of 4.29, where the dissertation predicts an under-damped output, and 4.28 gives a damping factor near 0.3.
+
+Equation 4.28 assumes C_i/C_f well above g_m/G_o. Here C_i/C_f is 5 to 6 against 16 to 21, so we also give the damping factor of the two poles of the small-signal model of Figure 4.27 with C_f kept and no term dropped. It is 0.60 at tt and 0.65 at ss 125 C, a modest overshoot. At -40 C the response is close to critical but the pole pair falls to 0.37 GHz, well below the 1.25 GHz Nyquist frequency of 2.5 Gb/s. All of these are small-signal figures at the bias point, and the lane bench decides.
+
+Restoring NOR2
+--------------
+
+The NOR2 takes two 1.12 um pMOS in series against a 0.64 um nMOS on the S input, which puts its S-input threshold at the sense inverter's. Its threshold is simulated with en_b low and Y tied to S.
+
+.. list-table:: S-input threshold of the NOR2 (study/threshold_hand.tcl)
+   :header-rows: 1
+
+   * - corner
+     - NOR2 (V)
+     - offset from VDD/2 (mV)
+     - sense inverter (V)
+   * - typ_1p20V_25C
+     - 0.6029
+     - +2.9
+     - 0.5998
+   * - slow_1p08V_125C
+     - 0.5453
+     - +5.3
+     - 0.5400
+
+The NOR2 sits 3.1 mV above the sense node's bias at tt and 5.3 mV above it at ss, small against the sense swing.
+
+Runs
+----
+
+Every figure in this note comes from the schematic in cells/zx_tia_1.cdl with the kit's models (``mos_tt`` or ``mos_ss`` of cornerMOSlv.lib) and no extracted parasitics. Both scripts run ngspice in build/study/ and print one ``name = value`` line per figure.
+
+.. list-table::
+   :header-rows: 1
+
+   * - run
+     - corners
+     - figures
+   * - ``tclsh study/threshold_hand.tcl``
+     - typ_1p20V_25C, slow_1p08V_125C
+     - device parameters, thresholds and A2.6 and A2.2 over the ratio sweep, NOR2 threshold
+   * - ``tclsh study/feedback_gate.tcl``
+     - typ_1p20V_25C, slow_1p08V_125C, and slow_1p08V_125C at -40 C
+     - G_f, g_m, G_o, threshold, capacitances and damping
+
+The arithmetic of both scripts is covered by tests/test_threshold_hand.tcl and tests/test_feedback_gate.tcl.
+
+The sign-off figure for the threshold is amp_dc.threshold_offset_mV of the amp_dc bench, row amp_threshold, with a bound of +-30 mV at both corners. That bench runs on the extracted cell and is written in another change. The schematic offsets above are not that figure.
+
+Layout
+------
+
+The cell is not drawn yet. The layout section follows with the layout, and will give the size, device placement and pin access as the crosspoint's note does.
