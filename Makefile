@@ -39,7 +39,7 @@ $(EXTRACTED) &: $(GDS) $(CELLS:%=cells/%.cdl) $(CONFIG)
 # LIBERTY
 lib: $(LIBS)
 
-build/lib/zexbar_%.lib: $(EXTRACTED) $(LEFS) spec/zexbar.limits.toml $(wildcard char/*.tcl sim/*.tcl)
+build/lib/zexbar_%.lib: $(EXTRACTED) $(LEFS) spec/zexbar.limits.toml $(CONFIG) $(wildcard char/*.tcl sim/*.tcl)
 	@mkdir -p build/lib
 	tclsh char/characterise.tcl -corner $* -jobs $(JOBS) -out $@ $(CELLS)
 
