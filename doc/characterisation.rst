@@ -42,8 +42,12 @@ What each figure means:
   figure therefore grows with the load. OpenSTA wants a transition on every arc, so the
   disable arcs repeat their delay table as their transition.
 - Pin capacitance is charge over swing at 80 ps and 10 fF, the greatest over the legal states
-  and for each edge. A three-state output's capacitance is measured the same way from a source
-  on the output with the driver off.
+  and for each edge. Static current through the pin is taken out first, as a straight line in
+  the pin's voltage between its two settled values. A three-state output's capacitance is
+  measured the same way from a source on the output with the driver off.
+- An input with ``levels`` in its cell's entry of signoff/zexbar.toml is driven between those
+  two voltages, with the ramp time of the full-rail slew and its delays timed from the middle
+  of its swing, as signoff drives it. Every other input swings from 0 V to the supply.
 - Internal energy is the supply energy of a run, less the leakage of its starting state and,
   for a rising output, less the load's CV\ :sup:`2`. The output pin carries it per input
   edge against slew and load. Each input carries the energy of the states in which it moves no
@@ -67,9 +71,15 @@ Cells
    * - zx_xpt_1
      - Z = !A with EN = 1 and EN_B = 0, else high impedance
      - A to Z, enable and disable from EN and from EN_B
+   * - zx_tia_1
+     - Y = A & EN, with A at VDD/2 +- 0.15 V
+     - A to Y and EN to Y
    * - zx_tap_1
      - supplies only
      - none; area, two pg_pins and leakage
+
+The sense amplifier's line is covered in doc/zx_tia_1.rst. Its capacitance comes from the
+states with EN low, and its leakage includes the static current of an enabled amplifier.
 
 The three leakage states of zx_xpt_1 are ``!A & EN & !EN_B``, ``A & EN & !EN_B`` and
 ``!EN & EN_B``. The tap cell has no devices in its extracted netlist, and its measured leakage

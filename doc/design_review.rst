@@ -39,7 +39,7 @@ First review
      - At the slow process, 1.08 V and -40 C the feedback gate of the sense amplifier loses an order of magnitude of conductance and the lane misses its bit.
      - serious
      - Rows lane_delay_cold and lane_eye_cold at -40 C on the slow corner, and the feedback gate sized there.
-     - not built yet (lane bench)
+     - study/feedback_gate.tcl measures the drawn gate at 119.5 uS at tt, 53.7 uS at ss 125 C and 4.7 uS at ss -40 C, with the sense inverter's g_m and the damping at each (doc/zx_tia_1.rst). The lane rows are not built yet (lane bench).
    * - R6
      - Yosys stops on two zx_xpt_1 driving one net in the spare lane.
      - serious

@@ -368,9 +368,73 @@ Every figure in this note comes from the schematic in cells/zx_tia_1.cdl with th
 
 The arithmetic of both scripts is covered by tests/test_threshold_hand.tcl and tests/test_feedback_gate.tcl.
 
-The sign-off figure for the threshold is amp_dc.threshold_offset_mV of the amp_dc bench, row amp_threshold, with a bound of +-30 mV at both corners. That bench runs on the extracted cell and is written in another change. The schematic offsets above are not that figure.
+Sign-off threshold
+------------------
+
+The sign-off figure is amp_dc.threshold_offset_mV of the amp_dc bench (benches/amp_dc.sp), held by row amp_threshold to +-30 mV at both corners. The bench sweeps A on the extracted cell with EN high and probes the sense node. The crossing of input and output is the inverter's threshold, because the feedback gate carries no current where the two are equal. benches/threshold.tcl finds the single crossing and refuses a sweep with none, with two, or with a rising difference.
+
+.. list-table:: amp_dc on the extracted cell (signoff run signoff/zexbar.toml)
+   :header-rows: 1
+
+   * - corner
+     - threshold (V)
+     - offset (mV)
+     - A2.6 (V)
+   * - typ_1p20V_25C
+     - 0.59981
+     - -0.188
+     - 0.5992
+   * - slow_1p08V_125C
+     - 0.53999
+     - -0.007
+     - 0.5395
+
+The extracted threshold agrees with the schematic one to 0.1 mV, since the extraction adds only capacitance, and with A2.6 to 0.6 mV at tt and 0.5 mV at ss. A factor of 2 in beta_R would move A2.6 by 31 to 35 mV, and a swapped sense would move the offset's sign with the ratio, so both would show against this comparison.
 
 Layout
 ------
 
-The cell is not drawn yet. The layout section follows with the layout, and will give the size, device placement and pin access as the crosspoint's note does.
+The cell is 12 sites wide, 5.76 um by 3.78 um (21.77 um2), on the slice template's rails, wells and implant bands. From left to right it holds the NOR2 (with Y at the left end), the three sense inverter fingers, the feedback gate, the pull-down and the enable inverter. The nMOS devices hang from y = 1.24 um and the pMOS devices stand on y = 2.18 um, so that narrow devices leave their room at the rails. Gate contacts sit in the band between the rows on two levels, 1.46 um and 1.96 um.
+
+The sense node (two straps) and the line A (one strap) each join their nMOS and pMOS drains across the middle band, so they split it into pieces. Three nets cross them on Metal2:
+
+- A runs from the contact on the gate bar of the three fingers to the A strap at y = 1.99 um.
+- EN runs from the feedback nMOS gate to the enable inverter's gate at y = 1.50 um.
+- en_b runs over the pMOS row at y = 3.00 um from the enable inverter's drains to the NOR2 gate.
+
+Everything else is on Metal1 and poly. The feedback pMOS gate and both pull-down gates share one poly comb.
+
+.. list-table:: Pins in the LEF (lef/zx_tia_1.lef)
+   :header-rows: 1
+
+   * - pin
+     - layer
+     - shape
+   * - A
+     - Metal2
+     - the jumper from x = 2.42 um to 4.06 um, 1.35 um to 2.14 um high
+   * - EN
+     - Metal2
+     - the jumper from x = 3.37 um to 4.51 um at y = 1.50 um
+   * - Y
+     - Metal1
+     - the strap from the NOR2 drains at the left end, x = 0.22 um to 0.89 um
+   * - VDD, VSS
+     - Metal1
+     - the rails
+
+Magic writes the LEF with ``-toplayer``, so A and EN are given by their Metal2 jumpers and their Metal1 straps go under OBS. The macro generator will drop the output line's via from Metal3 on the A jumper. As for the crosspoint, the pins also list the gate poly under them.
+
+The cell passes the kit's DRC and LVS, extraction, abutment with itself and the kit's cells in every flip, and the LEF and original checks in the sign-off run.
+
+Characterisation
+----------------
+
+A is a row line, not a logic input. The cell's sign-off entry gives it the levels VDD/2 - 0.15 V and VDD/2 + 0.15 V, the swing a crosspoint gives it, and the sign-off logic, arcs and leakage runs drive it there. The characteriser reads the same entry and drives A over those levels with the ramp time of the full-rail slew, so that its tables and the sign-off re-simulation share one stimulus. Delays from A are timed from the middle of its swing, which is VDD/2.
+
+Two figures need care:
+
+- A has a static path to the sense node while enabled and to VSS through the pull-down while disabled. The characteriser takes the static current out of the charge as a straight line in the pin's voltage between its two settled values, which is exact for a resistive path. With EN high the source current is the amplifier's transresistance current and holds no capacitance, so A's capacitance comes from the runs with EN low. It is 18.5 fF at tt.
+- Leakage counts every source above 0 V. With EN high and A held at a level, the inverter conducts and the feedback gate carries current from the source, 74 to 88 uW at tt. This is the cell's static power in an enabled row. With EN low and A held at a level the pull-down draws from the source. In the macro the line is then left to the pull-down, and the cell draws only leakage.
+
+The Verilog model is Y = A & EN, which gives X for a floating line (A = z) on an enabled row.
