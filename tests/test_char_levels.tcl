@@ -124,3 +124,23 @@ test levels-capacitance-plain {a pin with no static path is unchanged} {
 test levels-capacitance-short {a swing just under half the expected one is refused} -body {
     figures::capacitance [rc_wave 0.45 0.5995 5e3] A 1.2 0.3
 } -returnCodes error -result {pin A did not swing}
+
+# DELAY FROM A REDUCED SWING
+# The input ramps 0.45 to 0.75 V from 50 to 150 ps, the output falls 1.2 to 0 V
+# from 200 to 300 ps. Timed from the input's middle (100 ps) to the output's 50 %
+# (250 ps); a 50 % of VDD threshold would miss an input that never reaches it.
+test levels-delay {a reduced-swing input is timed from the middle of its swing} {
+    set times {0 50e-12 150e-12 200e-12 300e-12 400e-12}
+    set input {0.45 0.45 0.75 0.75 0.75 0.75}
+    set output {1.2 1.2 1.2 1.2 0 0}
+    format %.1f [expr {[measure::delay $times $input rise $output fall 1.2 -1e99 0.6] * 1e12}]
+} {150.0}
+
+test levels-delay-off-centre {levels off the middle of VDD move the input threshold with them} {
+    set times {0 50e-12 150e-12 200e-12 300e-12 400e-12}
+    set input {0.1 0.1 0.5 0.5 0.5 0.5}
+    set output {1.2 1.2 1.2 1.2 0 0}
+    set reader [dict create levels {A {0.1 0.5}}]
+    format %.1f [expr {[measure::delay $times $input rise $output fall 1.2 -1e99 \
+        [figures::middle $reader A 1.2]] * 1e12}]
+} {150.0}
