@@ -263,7 +263,101 @@ The gate size sits between two limits:
 - A wider gate lowers the transresistance, so the sense swing shrinks with it. At tt, where the gate conducts most, the swing must still carry the NOR2 clearly past its threshold in both directions.
 - A narrower gate raises the transresistance until one inverter device leaves saturation at the ends of the swing. The gain then falls, the line's input resistance rises and the line swing grows towards the 40 % of VDD of line_swing.
 
-These limits were not simulated in this study. The lane bench will judge the drawn gate with lane_delay, lane_eye and line_swing, and the cold case with lane_delay_cold and lane_eye_cold. The gate will be resized at the cold corner if those rows fail.
+Both limits are simulated in a schematic sketch of one lane. An ideal source with 20 ps edges drives the input of one enabled zx_xpt_1 with the pattern 0 1 0 0 1 1 1 0 1 0 at 2.5 Gb/s. Three disabled crosspoints and 8 fF load the line, and Y drives 5 fF. The 8 fF is an assumed figure for the wire, not an extracted one. The widths of MNF and MPF are scaled together by the gate factor, and a factor of 1 is the drawn gate.
+
+- Swings are taken after the first bit.
+- A delay runs from the source's 50 % crossing to Y's, and the worst edge is given. Edges are named by Y, which is the complement of the source because the crosspoint inverts.
+- A bit is followed when Y comes within 10 % of VDD of the right rail before it moves on to the next bit. The count in parentheses is the stricter one, with Y already there at the next source edge.
+
+.. list-table:: Lane sketch, gate widths scaled from the drawn 0.74 um and 1.12 um (study/lane_sketch.tcl)
+   :header-rows: 1
+
+   * - case
+     - gate factor
+     - line swing (% VDD)
+     - sense min (V)
+     - sense max (V)
+     - worst Y rise (ps)
+     - worst Y fall (ps)
+     - bits followed
+   * - tt, 1.2 V, 25 C
+     - 0.5
+     - 38.5
+     - 0.155
+     - 1.079
+     - 173.1
+     - 122.5
+     - 10 (10)
+   * - tt, 1.2 V, 25 C
+     - 1
+     - 31.7
+     - 0.316
+     - 0.930
+     - 180.7
+     - 134.5
+     - 10 (10)
+   * - tt, 1.2 V, 25 C
+     - 2
+     - 27.3
+     - 0.447
+     - 0.761
+     - 229.4
+     - 200.6
+     - 10 (10)
+   * - ss, 1.08 V, 125 C
+     - 0.5
+     - 41.7
+     - 0.121
+     - 0.976
+     - 282.4
+     - 210.2
+     - 10 (10)
+   * - ss, 1.08 V, 125 C
+     - 1
+     - 34.8
+     - 0.265
+     - 0.847
+     - 298.2
+     - 231.1
+     - 10 (8)
+   * - ss, 1.08 V, 125 C
+     - 2
+     - 30.4
+     - 0.386
+     - 0.698
+     - 382.5
+     - 347.5
+     - 8 (6)
+   * - ss, 1.08 V, -40 C
+     - 0.5
+     - 51.4
+     - 0.110
+     - 0.986
+     - 323.0
+     - 238.6
+     - 10 (8)
+   * - ss, 1.08 V, -40 C
+     - 1
+     - 46.4
+     - 0.233
+     - 0.867
+     - 358.1
+     - 278.0
+     - 10 (8)
+   * - ss, 1.08 V, -40 C
+     - 2
+     - 42.9
+     - 0.341
+     - 0.737
+     - 455.6, one edge missed
+     - 487.7, one edge missed
+     - 7 (6)
+
+The sense node crosses VDD/2 in both directions in every run, and Y crosses VDD/2 on every edge except with the doubled gate at -40 C.
+
+The drawn gate keeps the line swing at 31.7 % of VDD at tt and 34.8 % at ss 125 C, below the 40 % of line_swing. The half-width gate already reaches 41.7 % at ss 125 C and takes the sense node to within 0.13 V of both rails, and the doubled gate narrows the sense swing to 0.45 to 0.76 V at tt and loses isolated bits at ss. The drawn gate follows every bit at all three cases, with worst delays of 181 ps at tt and 358 ps at ss -40 C, but at the slow process Y is still more than 10 % of VDD from the rail at the next source edge on the one-bit highs (bits 7 and 9, counted from 0). At -40 C its line swing of 46.4 % is above 40 %, a case that line_swing does not cover.
+
+These figures come from ``tclsh study/lane_sketch.tcl``, a schematic sketch with an assumed 8 fF line and an ideal source in place of the line driver. The lane bench remains the judge, with line_swing, lane_delay and lane_eye and the cold rows lane_delay_cold and lane_eye_cold. The gate will be resized at the cold corner if those rows fail.
 
 Damping
 -------
@@ -351,7 +445,7 @@ The NOR2 sits 3.1 mV above the sense node's bias at tt and 5.3 mV above it at ss
 Runs
 ----
 
-Every figure in this note comes from the schematic in cells/zx_tia_1.cdl with the kit's models (``mos_tt`` or ``mos_ss`` of cornerMOSlv.lib) and no extracted parasitics. Both scripts run ngspice in build/study/ and print one ``name = value`` line per figure.
+Every figure in this note comes from the schematic in cells/zx_tia_1.cdl with the kit's models (``mos_tt`` or ``mos_ss`` of cornerMOSlv.lib) and no extracted parasitics. The scripts run ngspice in build/study/ and print one ``name = value`` line per figure.
 
 .. list-table::
    :header-rows: 1
@@ -365,8 +459,11 @@ Every figure in this note comes from the schematic in cells/zx_tia_1.cdl with th
    * - ``tclsh study/feedback_gate.tcl``
      - typ_1p20V_25C, slow_1p08V_125C, and slow_1p08V_125C at -40 C
      - G_f, g_m, G_o, threshold, capacitances and damping
+   * - ``tclsh study/lane_sketch.tcl``
+     - typ_1p20V_25C, slow_1p08V_125C, and slow_1p08V_125C at -40 C
+     - line swing, sense node range, delays and bits followed of one lane, with the feedback gate at 0.5, 1 and 2 times its width
 
-The arithmetic of both scripts is covered by tests/test_threshold_hand.tcl and tests/test_feedback_gate.tcl.
+The arithmetic of the scripts is covered by tests/test_threshold_hand.tcl, tests/test_feedback_gate.tcl and tests/test_lane_sketch.tcl.
 
 The sign-off figure for the threshold is amp_dc.threshold_offset_mV of the amp_dc bench, row amp_threshold, with a bound of +-30 mV at both corners. That bench runs on the extracted cell and is written in another change. The schematic offsets above are not that figure.
 
