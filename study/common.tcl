@@ -105,4 +105,29 @@ namespace eval study {
         }
         return [expr {double($value)}]
     }
+
+    # OPTIONS
+    # Every option takes a value and must be one of the defaults
+    proc options {defaults arguments} {
+        set options $defaults
+        foreach {key value} $arguments {
+            set key [string trimleft $key -]
+            if {![dict exists $options $key]} { error "unknown option -$key" }
+            if {$value eq ""} { error "option -$key needs a value" }
+            dict set options $key $value
+        }
+        if {![string is integer -strict [dict get $options jobs]] || [dict get $options jobs] < 1} {
+            error "-jobs must be a positive whole number"
+        }
+        return $options
+    }
+
+    # RUNS
+    # The kit's .spiceinit finds the OSDI models through $PDK, which the shell may not set
+    proc run_jobs {options jobs corner} {
+        set ::env(PDK) [dict get $corner kit]
+        set run [file normalize [dict get $options run]]
+        file delete -force $run
+        return [pool::run $run $jobs [dict get $options jobs] [deck::spiceinit $corner]]
+    }
 }

@@ -218,21 +218,11 @@ namespace eval feedback_gate {
     # MAIN
     proc options {arguments} {
         variable root
-        set options [dict create \
+        return [study::options [dict create \
             limits [file join $root spec zexbar.limits.toml] \
             cell [file join $root cells zx_tia_1.cdl] \
             run [file join $root build study feedback_gate] \
-            jobs 2]
-        foreach {key value} $arguments {
-            set key [string trimleft $key -]
-            if {![dict exists $options $key]} { error "unknown option -$key" }
-            if {$value eq ""} { error "option -$key needs a value" }
-            dict set options $key $value
-        }
-        if {![string is integer -strict [dict get $options jobs]] || [dict get $options jobs] < 1} {
-            error "-jobs must be a positive whole number"
-        }
-        return $options
+            jobs 2] $arguments]
     }
 
     proc main {arguments} {
@@ -241,19 +231,13 @@ namespace eval feedback_gate {
         set devices [study::devices [dict get $options cell] zx_tia_1]
 
         set jobs {}
-        set kit ""
         foreach {case corner_name changes} $cases {
             set corner [dict merge [corner::lookup [dict get $options limits] $corner_name] $changes]
-            set kit [dict get $corner kit]
             set job "feedback_gate.$case"
             lappend jobs [dict create name $job deck [deck $corner $job $devices] expect {vlt y_aa}]
         }
 
-        # The kit's .spiceinit finds the OSDI models through $PDK, which the shell may not set
-        set ::env(PDK) $kit
-        set run [file normalize [dict get $options run]]
-        file delete -force $run
-        set results [pool::run $run $jobs [dict get $options jobs] [deck::spiceinit $corner]]
+        set results [study::run_jobs $options $jobs $corner]
 
         foreach {case corner_name changes} $cases {
             puts [join [report $case [dict get $results feedback_gate.$case values]] \n]

@@ -307,22 +307,12 @@ namespace eval lane_sketch {
     # MAIN
     proc options {arguments} {
         variable root
-        set options [dict create \
+        return [study::options [dict create \
             limits [file join $root spec zexbar.limits.toml] \
             cell [file join $root cells zx_tia_1.cdl] \
             crosspoint [file join $root cells zx_xpt_1.cdl] \
             run [file join $root build study lane_sketch] \
-            jobs 2]
-        foreach {key value} $arguments {
-            set key [string trimleft $key -]
-            if {![dict exists $options $key]} { error "unknown option -$key" }
-            if {$value eq ""} { error "option -$key needs a value" }
-            dict set options $key $value
-        }
-        if {![string is integer -strict [dict get $options jobs]] || [dict get $options jobs] < 1} {
-            error "-jobs must be a positive whole number"
-        }
-        return $options
+            jobs 2] $arguments]
     }
 
     proc main {arguments} {
@@ -343,11 +333,7 @@ namespace eval lane_sketch {
             }
         }
 
-        # The kit's .spiceinit finds the OSDI models through $PDK, which the shell may not set
-        set ::env(PDK) [dict get $corner kit]
-        set run [file normalize [dict get $options run]]
-        file delete -force $run
-        set results [pool::run $run $jobs [dict get $options jobs] [deck::spiceinit $corner]]
+        set results [study::run_jobs $options $jobs $corner]
 
         foreach {job prefix vdd} $runs {
             set folder [dict get $results $job folder]

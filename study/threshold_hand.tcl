@@ -294,21 +294,11 @@ namespace eval threshold_hand {
     # MAIN
     proc options {arguments} {
         variable root
-        set options [dict create \
+        return [study::options [dict create \
             limits [file join $root spec zexbar.limits.toml] \
             cell [file join $root cells zx_tia_1.cdl] \
             run [file join $root build study threshold_hand] \
-            jobs 2]
-        foreach {key value} $arguments {
-            set key [string trimleft $key -]
-            if {![dict exists $options $key]} { error "unknown option -$key" }
-            if {$value eq ""} { error "option -$key needs a value" }
-            dict set options $key $value
-        }
-        if {![string is integer -strict [dict get $options jobs]] || [dict get $options jobs] < 1} {
-            error "-jobs must be a positive whole number"
-        }
-        return $options
+            jobs 2] $arguments]
     }
 
     proc main {arguments} {
@@ -334,12 +324,7 @@ namespace eval threshold_hand {
                 expect [concat vlt_cell vlt_nor [lmap index [lsearch -all $all_ratios *] {string cat vlt $index}]]]
         }
 
-        # The kit's .spiceinit finds the OSDI models through $PDK, which the shell may not set
-        set kit [dict get [dict get $found [lindex $corners 0]] kit]
-        set ::env(PDK) $kit
-        set run [file normalize [dict get $options run]]
-        file delete -force $run
-        set results [pool::run $run $jobs [dict get $options jobs] [deck::spiceinit [dict get $found [lindex $corners 0]]]]
+        set results [study::run_jobs $options $jobs [dict get $found [lindex $corners 0]]]
 
         foreach name $corners {
             set job "threshold_hand.$name"
