@@ -445,7 +445,7 @@ The NOR2 sits 3.1 mV above the sense node's bias at tt and 5.3 mV above it at ss
 Runs
 ----
 
-Every figure in this note comes from the schematic in cells/zx_tia_1.cdl with the kit's models (``mos_tt`` or ``mos_ss`` of cornerMOSlv.lib) and no extracted parasitics. The scripts run ngspice in build/study/ and print one ``name = value`` line per figure.
+The figures of the sections above come from the schematic in cells/zx_tia_1.cdl with the kit's models (``mos_tt`` or ``mos_ss`` of cornerMOSlv.lib) and no extracted parasitics. The scripts run ngspice in build/study/ and print one ``name = value`` line per figure. The sections below use the extracted cell, in the sign-off run and in the Liberty from ``make lib``.
 
 .. list-table::
    :header-rows: 1
@@ -527,7 +527,7 @@ The cell passes the kit's DRC and LVS, extraction, abutment with itself and the 
 Characterisation
 ----------------
 
-A is a row line, not a logic input. The cell's sign-off entry gives it the levels VDD/2 - 0.15 V and VDD/2 + 0.15 V, the swing a crosspoint gives it, and the sign-off logic, arcs and leakage runs drive it there. The characteriser reads the same entry and drives A over those levels with the ramp time of the full-rail slew, so that its tables and the sign-off re-simulation share one stimulus. Delays from A are timed from the middle of its swing, which is VDD/2.
+A is a row line, not a logic input. The cell's sign-off entry gives it the levels VDD/2 - 0.15 V and VDD/2 + 0.15 V, the swing a crosspoint gives it, and the sign-off logic, arcs and leakage runs drive it there. The characteriser reads the same entry and drives A over those levels with the ramp time of the full-rail slew, so that its tables and the sign-off re-simulation share one stimulus. Delays from A are timed from the middle of its swing, which is VDD/2. Ramped rail to rail instead, the tables came out 11 % to 41 % faster than the sign-off re-simulation at the points it checked, far outside the 5 % of the arcs check.
 
 Two figures need care:
 
