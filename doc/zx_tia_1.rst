@@ -527,7 +527,7 @@ The cell passes the kit's DRC and LVS, extraction, abutment with itself and the 
 Characterisation
 ----------------
 
-A is a row line, not a logic input. The cell's sign-off entry gives it the levels VDD/2 - 0.15 V and VDD/2 + 0.15 V, the swing a crosspoint gives it, and the sign-off logic, arcs and leakage runs drive it there. The characteriser reads the same entry and drives A over those levels with the ramp time of the full-rail slew, so that its tables and the sign-off re-simulation share one stimulus. Delays from A are timed from the middle of its swing, which is VDD/2. Ramped rail to rail instead, the tables came out 11 % to 41 % faster than the sign-off re-simulation at the points it checked, far outside the 5 % of the arcs check.
+A is a row line, not a logic input. The cell's sign-off entry gives it the levels VDD/2 - 0.15 V and VDD/2 + 0.15 V, the swing a crosspoint gives it, and the sign-off logic, arcs and leakage runs drive it there. The characteriser reads the same entry and drives A over those levels with the ramp time of the full-rail slew, so that its tables and the sign-off re-simulation share one stimulus. Delays from A are timed from the middle of its swing, which is VDD/2. Ramped rail to rail instead, the delays and slews came out 11 % to 41 % below the sign-off re-simulation at the points it checked, far outside the 5 % of the arcs check.
 
 Two figures need care:
 
