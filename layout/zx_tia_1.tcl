@@ -110,31 +110,24 @@ leaf::build zx_tia_1 {
 
     # METAL1
     set rail_half [expr {$slice::rail_width / 2.0}]
-    proc strap {x y1 y2} {
-        leaf::paint metal1 [expr {$x - 0.08}] $y1 [expr {$x + 0.08}] $y2
-    }
-    proc pad {x y {w 0.29} {h 0.29}} {
-        leaf::paint metal1 [expr {$x - $w / 2.0}] [expr {$y - $h / 2.0}] [expr {$x + $w / 2.0}] [expr {$y + $h / 2.0}]
-    }
-
     # Rail straps
     foreach column {s0 s2 s4 s7} {
-        strap $x($column) 0 [expr {$n_top - 0.07}]
+        leaf::strap $x($column) 0 [expr {$n_top - 0.07}]
     }
     foreach column {s2 s4 s7} {
-        strap $x($column) [expr {$p_bottom + 0.07}] $height
+        leaf::strap $x($column) [expr {$p_bottom + 0.07}] $height
     }
 
     # Walls from the nMOS contacts to the pMOS contacts: sense, A and en_b
     foreach {column w} {s3 1.00 s5 1.00 s6 1.12 s8 0.74} {
-        strap $x($column) [expr {$n_top - 0.67}] [expr {$p_bottom + $w - 0.07}]
+        leaf::strap $x($column) [expr {$n_top - 0.67}] [expr {$p_bottom + $w - 0.07}]
     }
 
     # Y: nMOS drains at s1, up to the low track, across to the pMOS drain at s0
     set y_track [list [expr {$x(s0) - 0.08}] [expr {$low - 0.08}] [expr {$x(s1) + 0.08}] [expr {$low + 0.08}]]
-    strap $x(s1) [expr {$n_top - 0.43}] [expr {$low + 0.08}]
+    leaf::strap $x(s1) [expr {$n_top - 0.43}] [expr {$low + 0.08}]
     leaf::paint metal1 {*}$y_track
-    strap $x(s0) [expr {$low - 0.08}] [expr {$p_bottom + 1.05}]
+    leaf::strap $x(s0) [expr {$low - 0.08}] [expr {$p_bottom + 1.05}]
 
     # sense: both walls to the NOR2 gate contact
     set sense_track [list [expr {$x(s1) - 0.13}] [expr {$high - 0.08}] [expr {$x(s5) + 0.08}] [expr {$high + 0.08}]]
@@ -143,11 +136,11 @@ leaf::build zx_tia_1 {
     # Gate contact pads that take a via, stretched to the Metal1 minimum area
     # along whichever side has room
     set a_via [expr {$high + 0.03}]
-    pad $x(g2) $via_low 0.32 0.29
-    pad $x(s4) $via_low 0.32 0.29
-    pad $x(g6) $via_low 0.29 0.32
-    pad $x(s6) $a_via
-    pad $x(s8) $high
+    leaf::pad $x(g2) $via_low 0.32 0.29
+    leaf::pad $x(s4) $via_low 0.32 0.29
+    leaf::pad $x(g6) $via_low 0.29 0.32
+    leaf::pad $x(s6) $a_via
+    leaf::pad $x(s8) $high
 
     # en_b: comb contact to the EN inverter's wall
     leaf::paint metal1 [expr {$comb_x - 0.08}] [expr {$high - 0.13}] [expr {$comb_x + 0.08}] [expr {$high + 0.13}]
@@ -157,38 +150,29 @@ leaf::build zx_tia_1 {
     set enable_via [expr {$x(s6) + 0.45}]
     set enable [list [expr {$x(s6) + 0.26}] [expr {$low - 0.08}] [expr {$x(g9) + 0.13}] [expr {$low + 0.08}]]
     leaf::paint metal1 {*}$enable
-    pad $enable_via $via_low
+    leaf::pad $enable_via $via_low
 
     # METAL2 JUMPERS
     # The sense and A walls split the middle band, so EN, en_b and A each
     # cross them once on Metal2
-    proc via {x y} {
-        leaf::paint m2c [expr {$x - 0.10}] [expr {$y - 0.10}] [expr {$x + 0.10}] [expr {$y + 0.10}]
-        leaf::paint metal2 [expr {$x - 0.145}] [expr {$y - 0.145}] [expr {$x + 0.145}] [expr {$y + 0.145}]
-    }
-    proc wire2 {x1 y1 x2 y2} {
-        leaf::paint metal2 [expr {min($x1, $x2) - 0.10}] [expr {min($y1, $y2) - 0.10}] \
-            [expr {max($x1, $x2) + 0.10}] [expr {max($y1, $y2) + 0.10}]
-    }
-
     # A: inverter gate bar to the wall
-    via $x(s4) $via_low
-    via $x(s6) $a_via
-    wire2 $x(s4) $via_low $x(s4) $a_via
-    wire2 $x(s4) $a_via $x(s6) $a_via
+    leaf::via1 $x(s4) $via_low
+    leaf::via1 $x(s6) $a_via
+    leaf::wire2 $x(s4) $via_low $x(s4) $a_via
+    leaf::wire2 $x(s4) $a_via $x(s6) $a_via
 
     # EN: feedback gate to the EN strip
-    via $x(g6) $via_low
-    via $enable_via $via_low
-    wire2 $x(g6) $via_low $enable_via $via_low
+    leaf::via1 $x(g6) $via_low
+    leaf::via1 $enable_via $via_low
+    leaf::wire2 $x(g6) $via_low $enable_via $via_low
 
     # en_b: over the pMOS row to the NOR2 gate
     set over 3.00
-    via $x(g2) $via_low
-    via $x(s8) $high
-    wire2 $x(g2) $via_low $x(g2) $over
-    wire2 $x(g2) $over $x(s8) $over
-    wire2 $x(s8) $over $x(s8) $high
+    leaf::via1 $x(g2) $via_low
+    leaf::via1 $x(s8) $high
+    leaf::wire2 $x(g2) $via_low $x(g2) $over
+    leaf::wire2 $x(g2) $over $x(s8) $over
+    leaf::wire2 $x(s8) $over $x(s8) $high
 
     # LABELS
     leaf::box {*}$sense_track

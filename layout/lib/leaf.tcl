@@ -47,6 +47,30 @@ proc leaf::gate {x y1 y2 {length 0.13}} {
     paint poly [expr {$x - $half}] $y1 [expr {$x + $half}] $y2
 }
 
+# A Metal1 strap of the contact width, centred on x
+proc leaf::strap {x y1 y2} {
+    paint metal1 [expr {$x - 0.08}] $y1 [expr {$x + 0.08}] $y2
+}
+
+# A Metal1 pad centred on x y, 0.29 um square unless given
+proc leaf::pad {x y {w 0.29} {h 0.29}} {
+    paint metal1 [expr {$x - $w / 2.0}] [expr {$y - $h / 2.0}] [expr {$x + $w / 2.0}] [expr {$y + $h / 2.0}]
+}
+
+# METAL2
+# Magic cuts Via1 only from a contact area of at least 0.20 um, the cut and
+# its 5 nm border, so a smaller one leaves the layers unjoined with no error
+proc leaf::via1 {x y} {
+    paint m2c [expr {$x - 0.10}] [expr {$y - 0.10}] [expr {$x + 0.10}] [expr {$y + 0.10}]
+    paint metal2 [expr {$x - 0.145}] [expr {$y - 0.145}] [expr {$x + 0.145}] [expr {$y + 0.145}]
+}
+
+# A 0.20 um Metal2 wire between two points on one axis
+proc leaf::wire2 {x1 y1 x2 y2} {
+    paint metal2 [expr {min($x1, $x2) - 0.10}] [expr {min($y1, $y2) - 0.10}] \
+        [expr {max($x1, $x2) + 0.10}] [expr {max($y1, $y2) + 0.10}]
+}
+
 # WELL AND IMPLANT
 proc leaf::nwell {width} {
     set side $slice::nwell_over_side
