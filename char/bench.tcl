@@ -107,8 +107,7 @@ namespace eval bench {
         lappend lines "  let ramp_end = $edge_start + point_ramp\[k\]"
         foreach pin $movers {
             set node [string tolower $pin]
-            set from [levels::voltage $levels $pin [dict get $start $pin] $vdd]
-            set to [levels::voltage $levels $pin [expr {![dict get $start $pin]}] $vdd]
+            lassign [swing $levels $pin [dict get $start $pin] $vdd] from to
             lappend lines "  alter @v$node\[pwl\] = \[ 0 $from $edge_start $from \$&ramp_end $to 1 $to \]"
         }
         lappend lines "  let cap = point_load\[k\]"
@@ -134,12 +133,17 @@ namespace eval bench {
     # its own levels keeps the ramp time of the full-rail slew, as sign-off does.
     proc source_points {pin level movers slew_ns vdd {levels {}}} {
         variable edge_start
-        set from [levels::voltage $levels $pin $level $vdd]
+        lassign [swing $levels $pin $level $vdd] from to
         if {$pin ni $movers} {
             return [list 0 $from 1 $from]
         }
-        set to [levels::voltage $levels $pin [expr {!$level}] $vdd]
         return [list 0 $from $edge_start $from [expr {$edge_start + [ramp_time $slew_ns]}] $to 1 $to]
+    }
+
+    # Voltages of a pin at its starting value and after it moves
+    proc swing {levels pin level vdd} {
+        return [list [levels::voltage $levels $pin $level $vdd] \
+            [levels::voltage $levels $pin [expr {!$level}] $vdd]]
     }
 
     # The step counts of a table run, each under the limit
