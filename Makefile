@@ -16,7 +16,7 @@ LIBS := $(CORNERS:%=build/lib/zexbar_%.lib)
 MODELS := $(CELLS:%=build/verilog/%.v)
 LEFS := $(CELLS:%=build/lef/%.lef)
 
-.PHONY: all layout extract lib verilog lef views unit test clean
+.PHONY: all layout extract lib verilog lef views unit crosscheck test clean
 .DELETE_ON_ERROR:
 
 all: layout extract lib verilog lef
@@ -39,7 +39,7 @@ $(EXTRACTED) &: $(GDS) $(CELLS:%=cells/%.cdl) $(CONFIG)
 # LIBERTY
 lib: $(LIBS)
 
-build/lib/zexbar_%.lib: $(EXTRACTED) $(LEFS) spec/zexbar.limits.toml $(CONFIG) $(wildcard char/*.tcl sim/*.tcl)
+build/lib/zexbar_%.lib: $(EXTRACTED) $(LEFS) spec/zexbar.limits.toml $(CONFIG) $(filter-out char/crosscheck.tcl,$(wildcard char/*.tcl sim/*.tcl))
 	@mkdir -p build/lib
 	tclsh char/characterise.tcl -corner $* -jobs $(JOBS) -out $@ $(CELLS)
 
@@ -49,6 +49,12 @@ verilog: $(MODELS)
 $(MODELS) &: build/lib/zexbar_typ_1p20V_25C.lib char/verilog_models.tcl char/liberty_reader.tcl
 	@mkdir -p build/verilog
 	tclsh char/verilog_models.tcl -lib $< -out build/verilog $(CELLS)
+
+# CROSS-CHECK
+# A second simulation of the typical library at one point, with ngspice's own meas
+crosscheck: build/lib/zexbar_typ_1p20V_25C.lib build/extracted/zx_xpt_1.spice
+	tclsh char/crosscheck.tcl -lib build/lib/zexbar_typ_1p20V_25C.lib \
+		-netlist build/extracted/zx_xpt_1.spice -deck doc/characterisation_check.sp -run build/check
 
 # LEF
 lef: $(LEFS)
@@ -80,6 +86,7 @@ test:
 	$(call timed,extract)
 	$(call timed,lef)
 	$(call timed,lib)
+	$(call timed,crosscheck)
 	$(call timed,verilog)
 	@start=$$(date +%s) && signoff run $(CONFIG) && echo "time: signoff $$(( $$(date +%s) - start )) s"
 

@@ -85,26 +85,24 @@ The three leakage states of zx_xpt_1 are ``!A & EN & !EN_B``, ``A & EN & !EN_B``
 ``!EN & EN_B``. The tap cell has no devices in its extracted netlist, and its measured leakage
 is zero.
 
-Note that EN and EN_B each carry the full energy of the pair switching, because signoff's own
-energy check judges each pin against the supplies. A power tool that toggles both pins counts
-that energy twice.
+EN and EN_B each carry the full energy of the pair switching, because signoff's own energy
+check judges each pin against the supplies. A power tool that sees both pins toggle adds the
+two figures and so reports twice the pair's energy. For one switching of the pair, take the
+figure of one pin, or halve the tool's sum for the two enable pins.
 
 Cross-check
 -----------
 
-We compared one delay and the tri-state output capacitance of zx_xpt_1 at the typical corner
-with a separate deck, doc/characterisation_check.sp. It runs on the same extracted netlist with
-ngspice's default tolerances, a 1 ps maximum step and ngspice's own ``meas``, so it shares
-neither the characteriser's loop nor its crossing code. It measures the capacitance by a
-small-signal AC analysis at nine output biases from 0 V to 1.2 V, not by charge over swing.
-The run is::
-
-    make extract
-    mkdir -p build/check && cd build/check
-    cp $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit .
-    PDK=ihp-sg13g2 ngspice -b ../../doc/characterisation_check.sp
-
-and the Liberty figures come from ``make lib``.
+``make crosscheck``, part of ``make test``, compares figures of zx_xpt_1 at the typical corner,
+80 ps and 10 fF, with a separate deck, doc/characterisation_check.sp, and fails when one is
+outside its limit. The deck runs on the same extracted netlist with ngspice's default
+tolerances, a 1 ps maximum step and ngspice's own ``meas``, so it shares neither the
+characteriser's loop nor its crossing code. Its enable pins are driven as the pair switches
+(EN falling while EN_B rises, and the reverse), each energy cell has a supply of its own, and
+Z starts at its level from an ``.ic`` rather than from a pull that is let go. The output
+capacitance comes from a small-signal AC analysis at nine output biases from 0 V to 1.2 V, not
+from charge over swing. The script is char/crosscheck.tcl, and the figures below are from its
+run on the committed typical library.
 
 .. list-table::
    :header-rows: 1
@@ -113,25 +111,102 @@ and the Liberty figures come from ``make lib``.
      - Liberty
      - separate deck
      - difference
-   * - A to Z ``cell_fall``, 80 ps, 10 fF
+     - limit
+   * - A to Z ``cell_fall``
      - 96.49 ps
-     - 96.47 ps
-     - 0.02 %
-   * - A to Z ``fall_transition``, 80 ps, 10 fF
+     - 96.46 ps
+     - +0.03 %
+     - 2 %
+   * - A to Z ``fall_transition``
      - 71.59 ps
      - 71.44 ps
-     - 0.2 %
+     - +0.2 %
+     - 3 %
    * - Z capacitance, driver off
      - 1.818 fF
-     - 1.80 to 1.88 fF, mean 1.82 fF
-     - 0.1 % to the mean
+     - 1.822 fF (mean, 1.80 to 1.88 fF)
+     - -0.2 %
+     - 5 %
+   * - EN to Z ``three_state_disable``, Z rising
+     - 53.11 ps
+     - 52.99 ps
+     - +0.2 %
+     - 3 %
+   * - EN to Z ``three_state_disable``, Z falling
+     - 66.13 ps
+     - 65.98 ps
+     - +0.2 %
+     - 3 %
+   * - EN energy, enable with A low
+     - 2.209 fJ
+     - 2.175 fJ
+     - +1.6 %
+     - 5 %
+   * - EN energy, enable with A high
+     - 1.198 fJ
+     - 1.180 fJ
+     - +1.6 %
+     - 5 %
+   * - EN energy, disable with A low
+     - -1.292 fJ
+     - -1.292 fJ
+     - 0.0 %
+     - 5 %
+   * - EN energy, disable with A high
+     - -0.808 fJ
+     - -0.808 fJ
+     - 0.0 %
+     - 5 %
 
-A swapped edge would show, since ``cell_rise`` at the same point is 119.1 ps. For the
-capacitance, the extracted wiring capacitances on Z add by hand to 0.52 fF. The remaining
-1.30 fF belongs to the output diffusions of the two switch devices (0.25 um\ :sup:`2` n-type
-and 0.38 um\ :sup:`2` p-type in the extracted netlist) with their gate overlap, so a factor of
-2 in the Liberty value would stand out. The small-signal value varies by 4 % across the swing,
-and A makes no difference with the driver off.
+The EN_B arcs and energies are compared with the same deck figures and agree to the same
+digits. The deck's energy is that of the pair, so a library that counted the pair twice
+would be 100 % off, and a swapped disable edge would be 20 % off, since the rising and
+falling disable delays differ by that much. Disabling returns charge to VDD, so its energies
+are negative. Over a whole enable and disable cycle the pair draws 0.92 fJ with A low and
+0.39 fJ with A high.
+
+The disable delay is also worked out by hand. Once the switch opens, the 50 kOhm pull charges
+the 10 fF load and the 1.818 fF of Z from the level V0 where the driver held it (46 mV for a
+rising Z and 1.119 V for a falling one, from the deck). Z then leaves that level by 0.12 V after
+R C ln((VDD - V0) / (VDD - V0 - 0.12 V)) for a rising Z, and after R C ln(V0 / (V0 - 0.12 V))
+for a falling one.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - Liberty
+     - by hand
+     - difference
+     - limit
+   * - disable delay, Z rising
+     - 53.11 ps
+     - 64.91 ps
+     - -18 %
+     - 25 %
+   * - disable delay, Z falling
+     - 66.13 ps
+     - 67.03 ps
+     - -1.3 %
+     - 25 %
+   * - growth with load from 25 fF to 60 fF, Z rising
+     - 5.467 ps/fF
+     - 5.492 ps/fF
+     - -0.5 %
+     - 5 %
+   * - growth with load from 25 fF to 60 fF, Z falling
+     - 5.672 ps/fF
+     - 5.672 ps/fF
+     - 0.0 %
+     - 5 %
+
+The hand delay takes the switch to open at the enable's 50 % crossing, which is why it is
+looser than the slope. A factor of 2 in either would fail its row.
+
+For the capacitance, the extracted wiring capacitances on Z add by hand to 0.52 fF. The
+remaining 1.30 fF belongs to the output diffusions of the two switch devices (0.25 um\ :sup:`2`
+n-type and 0.38 um\ :sup:`2` p-type in the extracted netlist) with their gate overlap, so a
+factor of 2 in the Liberty value would stand out. A makes no difference with the driver off.
 
 signoff's arcs check agrees with the same library within 2.2 % on every arc that it sampled
 at both corners.

@@ -19,7 +19,7 @@ The notes in doc/ give the crosspoint's sizing and layout, the sense amplifier's
 ## Use
 
     make          # layouts, extraction, LEF, Liberty and Verilog of the cells that exist
-    make test     # unit tests, then every view, then the sign-off run
+    make test     # unit tests, every view, the cross-check of the typical library, then the sign-off run
     make views    # copies the rebuilt LEF, Liberty and Verilog into the committed folders
 
 `make test` is what CI runs, through `.ci/run`, which first installs any missing Debian package and checks every tool.
