@@ -17,8 +17,8 @@ cell zx_tap_1 {
 }
 
 # SENSE AMPLIFIER
-# A is the row line. The characteriser ramps it rail to rail, as Liberty
-# assumes; with EN high the feedback gate then draws static current from it.
+# A is the row line, driven between the levels that signoff/zexbar.toml gives
+# it. With EN high the feedback gate draws static current from it.
 cell zx_tia_1 {
     inputs {A EN}
     outputs {
