@@ -508,11 +508,11 @@ Everything else is on Metal1 and poly. The feedback pMOS gate and both pull-down
      - layer
      - shape
    * - A
-     - Metal2
-     - the jumper from x = 2.42 um to 4.06 um, 1.35 um to 2.14 um high
+     - Metal1
+     - the A strap at x = 3.92 um with its via pad, and the pad on the gate bar at x = 2.57 um
    * - EN
-     - Metal2
-     - the jumper from x = 3.37 um to 4.51 um at y = 1.50 um
+     - Metal1
+     - the pad on the feedback gate at x = 3.51 um, and the strip from x = 4.18 um to 5.19 um at y = 1.46 um
    * - Y
      - Metal1
      - the strap from the NOR2 drains at the left end, x = 0.22 um to 0.89 um
@@ -520,7 +520,7 @@ Everything else is on Metal1 and poly. The feedback pMOS gate and both pull-down
      - Metal1
      - the rails
 
-Magic writes the LEF with ``-toplayer``, so A and EN are given by their Metal2 jumpers and their Metal1 straps go under OBS. The macro generator will drop the output line's via from Metal3 on the A jumper. As for the crosspoint, the pins also list the gate poly under them.
+Every pin is given by its Metal1 shapes only, so that a router reaches each of them on Metal1. The Metal2 jumpers of A, EN and en_b are OBS on Metal2, and the LEF holds no poly. The two Metal1 pieces of A are joined only through the A jumper, and those of EN only through the EN jumper, so each pin is one PORT whose pieces do not touch in the LEF. The macro generator will drop the output line's via from Metal3 on the A jumper.
 
 The cell passes the kit's DRC and LVS, extraction, abutment with itself and the kit's cells in every flip, and the LEF and original checks in the sign-off run.
 

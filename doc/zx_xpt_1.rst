@@ -90,3 +90,5 @@ Every pin covers the listed points with room for a Via1. Points are Metal2 track
    * - VDD, VSS
      - rails over the whole width
      - abutment
+
+In the LEF (lef/zx_xpt_1.lef) every pin is given by its Metal1 shapes only. The gate poly that Magic lists under A, EN and EN_B is left out, as in the kit's own cells, where the tech LEF declares GatPoly a masterslice layer. All of the cell's metal belongs to a pin, so the LEF has no OBS.

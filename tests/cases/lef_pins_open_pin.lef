@@ -1,0 +1,11 @@
+VERSION 5.7 ;
+MACRO open_cell
+  CLASS CORE ;
+  SIZE 2.400 BY 3.780 ;
+  PIN Y
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.220 1.380 0.890 1.540 ;
+    END

@@ -1,0 +1,38 @@
+VERSION 5.7 ;
+  DIVIDERCHAR "/" ;
+  BUSBITCHARS "[]" ;
+MACRO gate_cell
+  CLASS CORE ;
+  FOREIGN gate_cell ;
+  ORIGIN 0.000 0.000 ;
+  SIZE 1.440 BY 3.780 ;
+  SYMMETRY X Y ;
+  SITE CoreSite ;
+  PIN A
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 0.241800 ;
+    PORT
+      LAYER GatPoly ;
+        RECT 0.535 1.240 0.665 2.180 ;
+        RECT 0.535 1.530 1.030 1.830 ;
+      LAYER Metal1 ;
+        RECT 0.775 1.515 1.065 1.845 ;
+    END
+  END A
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.000 -0.220 1.440 0.220 ;
+    END
+  END VSS
+  OBS
+      LAYER GatPoly ;
+        RECT 0.230 0.320 0.360 1.240 ;
+      LAYER Metal1 ;
+        RECT 0.200 0.570 0.360 1.170 ;
+  END
+END gate_cell
+END LIBRARY
