@@ -59,7 +59,7 @@ crosscheck: build/lib/zexbar_typ_1p20V_25C.lib build/extracted/zx_xpt_1.spice
 # LEF
 lef: $(LEFS)
 
-build/lef/%.lef: build/gds/%.gds layout/lef.tcl
+build/lef/%.lef: build/gds/%.gds layout/lef.tcl layout/lib/lef_pins.tcl
 	@mkdir -p build/lef build/log
 	@rm -f $@
 	CELL=$* $(MAGIC) layout/lef.tcl </dev/null >build/log/lef_$*.log 2>&1 || (tail -20 build/log/lef_$*.log; false)
