@@ -5,8 +5,13 @@ source [file join $root layout lib lef_pins.tcl]
 
 set cases [file join $root tests cases]
 
+# zx_tia_1 as Magic writes it, before the rewrite
+set fixture [file join $root tests fixtures magic_zx_tia_1.lef]
+
 proc case {name} {
-    set channel [open [file join $::cases lef_pins_$name.lef]]
+    set path [file join $::cases lef_pins_$name.lef]
+    if {$name eq "zx_tia_1"} { set path $::fixture }
+    set channel [open $path]
     set text [read $channel]
     close $channel
     return $text
