@@ -10,7 +10,21 @@ proc read_case {name} {
     return $text
 }
 
+proc read_text {path} {
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+proc scratch_folder {} {
+    set folder [file join /tmp zexbar_models_[pid]_[clock clicks]]
+    file mkdir $folder
+    return $folder
+}
+
 set case_text [read_case liberty_xpt.lib]
+set case_path [file join $root tests cases liberty_xpt.lib]
 set case_library [liberty_reader::parse $case_text]
 
 # MODEL TEXT
@@ -86,5 +100,41 @@ test models-14 {Icarus reads the model with its specify block} -body {
 } -cleanup {
     removeDirectory models_out
 } -result 1
+
+# UNTIMED CELLS
+test models-15 {an untimed cell has no specify block and names the Liberty} -setup {
+    set folder [scratch_folder]
+} -body {
+    verilog_models::main [list -lib $case_path -out $folder zx_xpt_1 zx_sedfr_dice_1 -untimed zx_sedfr_dice_1]
+    set timed [read_text [file join $folder zx_xpt_1.v]]
+    set untimed [read_text [file join $folder zx_sedfr_dice_1.v]]
+    list [string match *specify* $timed] [string match *specify* $untimed] [lindex [split $untimed \n] 2]
+} -cleanup {
+    file delete -force $folder
+} -result {1 0 {// No timing because zx_sedfr_dice_1 is not in liberty_xpt.lib yet.}}
+
+test models-16 {-untimed for a cell that the Liberty holds} -setup {
+    set folder [scratch_folder]
+} -body {
+    verilog_models::main [list -lib $case_path -out $folder zx_xpt_1 -untimed zx_xpt_1]
+} -cleanup {
+    file delete -force $folder
+} -returnCodes error -result {verilog: zx_xpt_1 is in liberty_xpt.lib and cannot be written untimed}
+
+test models-17 {-untimed for a cell that is not written} -setup {
+    set folder [scratch_folder]
+} -body {
+    verilog_models::main [list -lib $case_path -out $folder zx_xpt_1 -untimed zx_sedfr_dice_1]
+} -cleanup {
+    file delete -force $folder
+} -returnCodes error -result {verilog: -untimed zx_sedfr_dice_1 is not among the cells to write}
+
+test models-18 {a timed cell missing from the Liberty is still refused} -setup {
+    set folder [scratch_folder]
+} -body {
+    verilog_models::main [list -lib $case_path -out $folder zx_xpt_1 zx_sedfr_dice_1]
+} -cleanup {
+    file delete -force $folder
+} -returnCodes error -result {liberty: no cell zx_sedfr_dice_1 in library zexbar_case}
 
 cleanupTests
