@@ -10,6 +10,12 @@ proc read_case {name} {
     return $text
 }
 
+proc write_text {path text} {
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+}
+
 proc read_text {path} {
     set channel [open $path]
     set text [read $channel]
@@ -21,6 +27,20 @@ proc scratch_folder {} {
     set folder [file join /tmp zexbar_models_[pid]_[clock clicks]]
     file mkdir $folder
     return $folder
+}
+
+# A tool counts as failed on a non-zero exit status, not on text in stderr
+proc run_tool {args} {
+    if {[catch {exec {*}$args 2>@1} output]} {
+        error "[lindex $args 0] failed: $output"
+    }
+    return $output
+}
+
+proc simulate {folder sources {compiler iverilog}} {
+    set program [file join $folder sim.vvp]
+    run_tool $compiler -g2005 -o $program {*}$sources
+    return [run_tool vvp -n $program]
 }
 
 set case_text [read_case liberty_xpt.lib]
@@ -136,5 +156,37 @@ test models-18 {a timed cell missing from the Liberty is still refused} -setup {
 } -cleanup {
     file delete -force $folder
 } -returnCodes error -result {liberty: no cell zx_sedfr_dice_1 in library zexbar_case}
+
+# FLIP-FLOP MODEL IN SIMULATION
+test models-19 {the flip-flop model passes its testbench} -setup {
+    set folder [scratch_folder]
+} -body {
+    set model [file join $folder zx_sedfr_dice_1.v]
+    write_text $model [verilog_models::model $case_library case.lib zx_sedfr_dice_1 1]
+    set output [simulate $folder [list $model [file join $root tests cases sedfr_model_tb.v]]]
+    lsearch -all -inline -regexp [split $output \n] {^(mismatch|finished)}
+} -cleanup {
+    file delete -force $folder
+} -result {{finished, 0 mismatches}}
+
+test models-20 {a missing compiler fails the run} -setup {
+    set folder [scratch_folder]
+} -body {
+    set model [file join $folder zx_sedfr_dice_1.v]
+    write_text $model [verilog_models::model $case_library case.lib zx_sedfr_dice_1 1]
+    simulate $folder [list $model [file join $root tests cases sedfr_model_tb.v]] zexbar_no_iverilog
+} -cleanup {
+    file delete -force $folder
+} -returnCodes error -match glob -result {zexbar_no_iverilog failed: *}
+
+test models-21 {a compile error fails the run} -setup {
+    set folder [scratch_folder]
+} -body {
+    set broken [file join $folder broken.v]
+    write_text $broken "module broken (;\nendmodule\n"
+    simulate $folder [list $broken]
+} -cleanup {
+    file delete -force $folder
+} -returnCodes error -match glob -result {iverilog failed: *}
 
 cleanupTests
