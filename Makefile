@@ -2,6 +2,8 @@ ARRAY ?= 4
 JOBS ?= $(shell env -u OMP_NUM_THREADS nproc)
 
 CELLS := zx_xpt_1 zx_tap_1 zx_tia_1
+CHAR_CELLS := zx_xpt_1 zx_tap_1 zx_tia_1
+UNTIMED := $(filter-out $(CHAR_CELLS),$(CELLS))
 CORNERS := typ_1p20V_25C slow_1p08V_125C
 CONFIG := signoff/zexbar.toml
 
@@ -41,14 +43,14 @@ lib: $(LIBS)
 
 build/lib/zexbar_%.lib: $(EXTRACTED) $(LEFS) spec/zexbar.limits.toml $(CONFIG) $(filter-out char/crosscheck.tcl,$(wildcard char/*.tcl sim/*.tcl))
 	@mkdir -p build/lib
-	tclsh char/characterise.tcl -corner $* -jobs $(JOBS) -out $@ $(CELLS)
+	tclsh char/characterise.tcl -corner $* -jobs $(JOBS) -out $@ $(CHAR_CELLS)
 
 # VERILOG
 verilog: $(MODELS)
 
 $(MODELS) &: build/lib/zexbar_typ_1p20V_25C.lib char/verilog_models.tcl char/liberty_reader.tcl
 	@mkdir -p build/verilog
-	tclsh char/verilog_models.tcl -lib $< -out build/verilog $(CELLS)
+	tclsh char/verilog_models.tcl -lib $< -out build/verilog $(CELLS) $(foreach cell,$(UNTIMED),-untimed $(cell))
 
 # CROSS-CHECK
 # A second simulation of the typical library at one point, with ngspice's own meas
