@@ -10,7 +10,41 @@ proc read_case {name} {
     return $text
 }
 
+proc write_text {path text} {
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+}
+
+proc read_text {path} {
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+proc scratch_folder {} {
+    set folder [file join /tmp zexbar_models_[pid]_[clock clicks]]
+    file mkdir $folder
+    return $folder
+}
+
+# A tool counts as failed on a non-zero exit status, not on text in stderr
+proc run_tool {args} {
+    if {[catch {exec {*}$args 2>@1} output]} {
+        error "[lindex $args 0] failed: $output"
+    }
+    return $output
+}
+
+proc simulate {folder sources {compiler iverilog}} {
+    set program [file join $folder sim.vvp]
+    run_tool $compiler -g2005 -o $program {*}$sources
+    return [run_tool vvp -n $program]
+}
+
 set case_text [read_case liberty_xpt.lib]
+set case_path [file join $root tests cases liberty_xpt.lib]
 set case_library [liberty_reader::parse $case_text]
 
 # MODEL TEXT
@@ -86,5 +120,73 @@ test models-14 {Icarus reads the model with its specify block} -body {
 } -cleanup {
     removeDirectory models_out
 } -result 1
+
+# UNTIMED CELLS
+test models-15 {an untimed cell has no specify block and names the Liberty} -setup {
+    set folder [scratch_folder]
+} -body {
+    verilog_models::main [list -lib $case_path -out $folder zx_xpt_1 zx_sedfr_dice_1 -untimed zx_sedfr_dice_1]
+    set timed [read_text [file join $folder zx_xpt_1.v]]
+    set untimed [read_text [file join $folder zx_sedfr_dice_1.v]]
+    list [string match *specify* $timed] [string match *specify* $untimed] [lindex [split $untimed \n] 2]
+} -cleanup {
+    file delete -force $folder
+} -result {1 0 {// No timing because zx_sedfr_dice_1 is not in liberty_xpt.lib yet.}}
+
+test models-16 {-untimed for a cell that the Liberty holds} -setup {
+    set folder [scratch_folder]
+} -body {
+    verilog_models::main [list -lib $case_path -out $folder zx_xpt_1 -untimed zx_xpt_1]
+} -cleanup {
+    file delete -force $folder
+} -returnCodes error -result {verilog: zx_xpt_1 is in liberty_xpt.lib and cannot be written untimed}
+
+test models-17 {-untimed for a cell that is not written} -setup {
+    set folder [scratch_folder]
+} -body {
+    verilog_models::main [list -lib $case_path -out $folder zx_xpt_1 -untimed zx_sedfr_dice_1]
+} -cleanup {
+    file delete -force $folder
+} -returnCodes error -result {verilog: -untimed zx_sedfr_dice_1 is not among the cells to write}
+
+test models-18 {a timed cell missing from the Liberty is still refused} -setup {
+    set folder [scratch_folder]
+} -body {
+    verilog_models::main [list -lib $case_path -out $folder zx_xpt_1 zx_sedfr_dice_1]
+} -cleanup {
+    file delete -force $folder
+} -returnCodes error -result {liberty: no cell zx_sedfr_dice_1 in library zexbar_case}
+
+# FLIP-FLOP MODEL IN SIMULATION
+test models-19 {the flip-flop model passes its testbench} -setup {
+    set folder [scratch_folder]
+} -body {
+    set model [file join $folder zx_sedfr_dice_1.v]
+    write_text $model [verilog_models::model $case_library case.lib zx_sedfr_dice_1 1]
+    set output [simulate $folder [list $model [file join $root tests cases sedfr_model_tb.v]]]
+    lsearch -all -inline -regexp [split $output \n] {^(mismatch|finished)}
+} -cleanup {
+    file delete -force $folder
+} -result {{finished, 0 mismatches}}
+
+test models-20 {a missing compiler fails the run} -setup {
+    set folder [scratch_folder]
+} -body {
+    set model [file join $folder zx_sedfr_dice_1.v]
+    write_text $model [verilog_models::model $case_library case.lib zx_sedfr_dice_1 1]
+    simulate $folder [list $model [file join $root tests cases sedfr_model_tb.v]] zexbar_no_iverilog
+} -cleanup {
+    file delete -force $folder
+} -returnCodes error -match glob -result {zexbar_no_iverilog failed: *}
+
+test models-21 {a compile error fails the run} -setup {
+    set folder [scratch_folder]
+} -body {
+    set broken [file join $folder broken.v]
+    write_text $broken "module broken (;\nendmodule\n"
+    simulate $folder [list $broken]
+} -cleanup {
+    file delete -force $folder
+} -returnCodes error -match glob -result {iverilog failed: *}
 
 cleanupTests
