@@ -1,0 +1,285 @@
+zx_sedfr_dice_1, the hardened flip-flop
+=======================================
+
+zx_sedfr_dice_1 holds one bit of the switch map. It is a scan flip-flop with an enable and an active-low asynchronous reset, and on the rising edge of CLK it takes next Q = SE ? SI : EN ? D : Q. Both latches are dual interlocked storage cells (DICE), and the stages that write into them are built twice, one copy for each write node. Apart from a shared pre-multiplexer, a strike on one internal net then reaches at most one node of each latch, which the latch restores. Q drives the EN pin of a crosspoint and Q_N its EN_B pin.
+
+.. list-table::
+   :header-rows: 1
+
+   * - port
+     - direction
+     - function
+   * - CLK
+     - input
+     - clock, the cell captures on the rising edge
+   * - D
+     - input
+     - data, taken when EN is high and SE is low
+   * - EN
+     - input
+     - load enable, the cell holds while EN and SE are low
+   * - SE
+     - input
+     - scan enable, selects SI whatever EN is
+   * - SI
+     - input
+     - scan data
+   * - RESET_B1, RESET_B2
+     - input
+     - reset, active low, both low clear Q to 0 at once
+   * - Q
+     - output
+     - stored bit
+   * - Q_N
+     - output
+     - complement of the stored bit
+   * - VDD, VSS
+     - supply
+     - 1.2 V and ground
+
+The cell is defined only while RESET_B1 and RESET_B2 are equal. The Verilog model gives X while they differ and keeps it after they agree again, until the cell is cleared or loaded.
+
+Latches
+-------
+
+Each latch is a ring of four nodes, m0 to m3 in the master and s0 to s3 in the slave. Node i is pulled up by a pMOS gated by node i-1 and pulled down by an nMOS gated by node i+1, with the indices taken modulo 4. Nodes 0 and 2 carry one value and nodes 1 and 3 its complement. When one node is upset, its neighbours keep their value because each of them is also held by a node that was not hit, and the ring pulls the upset node back.
+
+A DICE takes a new value only when two nodes of the same value are driven together, so each latch is written at a pair. The master is written at m0 and m2 while CLK is low, by a clocked inverter from each multiplexer copy (m0 = !mux1, m2 = !mux2). The slave is written at s0 and s2 while CLK is high, by two more clocked inverters (s0 = !m1, s2 = !m3). Each clocked inverter is a stack of two 0.74 um nMOS and two 1.12 um pMOS, with the clock devices next to the output.
+
+Multiplexer and hold
+--------------------
+
+A pre-multiplexer of two transmission gates and the inverter of SE gives data = SE ? SI : D. It is shared by both copies and is selected only while SE or EN is high. Each copy k then has stages of its own:
+
+- a NOR2 for the hold select, selk = !(SE | EN), and an inverter for loadk = !selk
+- an inverter from its slave node, hold1 = !s0 or hold2 = !s2
+- two transmission gates, muxk = selk ? holdk : data
+- the clocked inverter into m0 or m2
+
+With SE and EN low both copies select their hold inputs, and the master is rewritten from the slave in every low phase (m0 = s0, m2 = s2). The cell therefore holds through the multiplexer with a free-running clock, as design review R2 asks.
+
+Reset
+-----
+
+The reset drivers are four pMOS pull-ups gated directly by the pins. RESET_B1 pulls up m0 and s0, and RESET_B2 pulls up m2 and s2. With both pins low, both write nodes of each latch are forced high, the rings pull the other nodes low and Q falls to 0 in either clock phase. With the clock high the slave write stacks help, because they copy the forced master into s0 and s2. With the clock low they are off, and the slave has to flip through its own keepers. When SE and EN are low the hold inputs follow the cleared slave, so the master agrees with it when the pins are released.
+
+One pin low forces one write node of each latch, the state that a strike on one reset net gives (case C1). Each latch restores its node when the pulse ends. Note that Q is taken from s2, so a pulse on RESET_B2 alone with the clock low can take Q low for about the length of the pulse, although the stored value survives.
+
+Clocks
+------
+
+CLK drives two inverter pairs. clk_b1 and clk_buf1 gate the two writes of copy 1, into m0 and into s0. clk_b2 and clk_buf2 gate those of copy 2, into m2 and s2. A strike on one clock net opens or closes only one write of each latch.
+
+Outputs
+-------
+
+Q = !s2 and Q_N = !s1, each through an inverter of its own. No other stage is driven from Q or Q_N, so the jumpers to the crosspoint and any strike on them do not reach the storage nodes.
+
+Device sizes
+------------
+
+Every device has L = 0.13 um and one finger, and the cell has 78 devices. Suffixes 1 and 2 name the copy.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 30 8 8 32
+
+   * - group
+     - devices
+     - nMOS W (um)
+     - pMOS W (um)
+     - reason
+   * - latch keepers
+     - MNM0 to MNM3, MPM0 to MPM3, MNS0 to MNS3, MPS0 to MPS3
+     - 0.20
+     - 0.30
+     - weak enough that a clocked inverter wins a write in time at the slow corner
+   * - clocked inverters
+     - MNW, MNWC, MPW, MPWC, MNV, MNVC, MPV, MPVC
+     - 0.74
+     - 1.12
+     - two devices in series on each side drive a write node against its keepers
+   * - reset pull-ups
+     - MPRM0, MPRS0, MPRM2, MPRS2
+     - none
+     - 1.12
+     - a 200 ps low pulse on both pins clears the cell at the slow corner in either clock phase
+   * - hold select NOR2
+     - MNSS, MNSE, MPSS, MPSE
+     - 0.42
+     - 0.84
+     - two pMOS in series, so twice the inverter's pMOS
+   * - logic inverters and transmission gates
+     - MNSB, MPSB, MNDS, MPDS, MNDD, MPDD, MNL, MPL, MNH, MPH, MNMD, MPMD, MNMH, MPMH
+     - 0.42
+     - 0.64
+     - small loads inside the cell
+   * - clock inverters
+     - MNCB, MPCB, MNCD, MPCD
+     - 0.50
+     - 0.74
+     - each net gates one clocked device in the write of each latch
+   * - output inverters
+     - MNQ, MPQ, MNQN, MPQN
+     - 0.74
+     - 1.12
+     - the kit's output inverter in sg13g2_dfrbp_1
+
+Pull-ups of 0.64 um do not clear the cell reliably with the clock low. In a sweep of the pulse width on the schematic at the slow corner they needed 190 to 195 ps there, which leaves no margin on a 200 ps pulse, while 1.12 um devices need about 100 ps.
+
+Hardening rules
+---------------
+
+The cell is split into two sides. The nets of a side, those in its row below and the inner nodes of its write stacks, reach only the write nodes of that side, one in each latch.
+
+.. list-table::
+   :header-rows: 1
+
+   * - side
+     - write nodes
+     - multiplexer copy
+     - hold input
+     - clock pair
+     - reset pin
+   * - 1
+     - m0, s0
+     - sel1, load1, mux1
+     - hold1 = !s0
+     - clk_b1, clk_buf1
+     - RESET_B1
+   * - 2
+     - m2, s2
+     - sel2, load2, mux2
+     - hold2 = !s2
+     - clk_b2, clk_buf2
+     - RESET_B2
+
+The rules of the plan and of the design review map to the circuit as follows:
+
+- Copy k writes m0 or m2 and takes its hold from s0 or s2, which are exactly the nodes that reset driver k forces. A strike on any net of one side disturbs one node of each latch (R2).
+- The two reset drivers have pins of their own, to be fed by separately buffered nets, so a strike on one reset net forces one side only (C1).
+- Each copy is fed back from a different same-value slave node through an inverter of its own (C2). Q and Q_N have inverters of their own, and the hold path never starts at Q.
+- The pre-multiplexer is the only internal stage that both sides share.
+- A pair of nets, one on each side, can still flip the cell when struck together. Those pairs are held apart in the layout (C3).
+
+Against the kit
+---------------
+
+The nearest cells of the kit are its scan flip-flop with reset, sg13g2_sdfrbp_1, and its plain flip-flop with reset, sg13g2_dfrbp_1. Sizes are the SIZE lines of sg13g2_stdcell.lef and device counts the M lines of each .SUBCKT in sg13g2_stdcell.cdl, both under $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - size (um)
+     - area (um2)
+     - signal pins
+     - devices
+   * - zx_sedfr_dice_1
+     -
+     -
+     - CLK, D, EN, SE, SI, RESET_B1, RESET_B2, Q, Q_N
+     - 78
+   * - sg13g2_sdfrbp_1
+     - 18.24 x 3.78
+     - 68.95
+     - CLK, D, SCD, SCE, RESET_B, Q, Q_N
+     - 46
+   * - sg13g2_dfrbp_1
+     - 13.92 x 3.78
+     - 52.62
+     - CLK, D, RESET_B, Q, Q_N
+     - 34
+
+The area goal of the cell is 206.84 um2, three times that of sg13g2_sdfrbp_1.
+
+Layout
+------
+
+This section gives the cell's width in sites and its area against the goal, the order of the stages along the nMOS and pMOS rows, the nets that cross on Metal2, and the pins of the LEF with their shapes.
+
+Pair distances
+--------------
+
+For every pair of nets that flips the cell when both are struck, the spacing probe measures the closest distance from drain diffusion to drain diffusion in the drawn cell. Row pair_spacing requires at least 3.0 um. The candidate pairs are the write node pairs, the complement pairs and the matching nets of the two copies.
+
+.. list-table::
+   :header-rows: 1
+
+   * - pair
+     - distance (um)
+   * - m0, m2
+     -
+   * - m1, m3
+     -
+   * - s0, s2
+     -
+   * - s1, s3
+     -
+   * - mux1, mux2
+     -
+   * - hold1, hold2
+     -
+
+Reset check
+-----------
+
+doc/zx_sedfr_dice_1_reset.sp runs the extracted cell at the slow corner (``mos_ss``, 1.08 V, 125 C) with 30 ps edges and a 6 ns clock. Every reset pulse is 200 ps long, and Q and Q_N are read 2 ns after it ends. A value counts as the expected level when it lies within 10 % of VDD of that rail. With SE and EN low outside the loading edges, the last row also checks that the cleared cell holds 0 through the next rising edge.
+
+.. list-table::
+   :header-rows: 1
+
+   * - pins low
+     - CLK
+     - stored
+     - expected Q
+     - Q (V)
+     - Q_N (V)
+   * - RESET_B1
+     - high
+     - 1
+     - 1
+     -
+     -
+   * - RESET_B1
+     - low
+     - 1
+     - 1
+     -
+     -
+   * - RESET_B2
+     - high
+     - 1
+     - 1
+     -
+     -
+   * - RESET_B2
+     - low
+     - 1
+     - 1
+     -
+     -
+   * - RESET_B1
+     - low
+     - 0
+     - 0
+     -
+     -
+   * - both
+     - high
+     - 1
+     - 0
+     -
+     -
+   * - both
+     - low
+     - 1
+     - 0
+     -
+     -
+   * - both, then one rising edge
+     - low
+     - 1
+     - 0
+     -
+     -
