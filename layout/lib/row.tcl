@@ -121,7 +121,7 @@ proc row::width {} {
     variable columns
     variable end_margin
     set right [expr {[dict get [lindex $columns end] x] + $end_margin}]
-    return [expr {ceil($right / $slice::pitch - 1e-9) * $slice::pitch}]
+    return [leaf::snap [expr {ceil($right / $slice::pitch - 1e-9) * $slice::pitch}]]
 }
 
 # SHAPES
@@ -435,7 +435,7 @@ proc row::routes {labels routing} {
                 } elseif {$part in {low high}} {
                     set other [expr {$part eq "low" ? "high" : "low"}]
                     set side [expr {$track <= 3 ? "low" : "high"}]
-                    if {$part ne $side && [lsearch -exact $pins [list $net $k $other]] >= 0} continue
+                    if {$part ne $side && [lsearch -index 2 -all -inline [lsearch -index 1 -all -inline -exact $pins $k] $other] ne ""} continue
                     set pad [dict get $pad_y $part]
                     cut $x $pad
                     if {$track == [dict get $pad_track $part]} {
