@@ -208,7 +208,9 @@ proc row::diffusion {} {
 
 # STRAPS
 # A net on both contacts of a column runs through the middle band as one
-# strap. Supply straps run to their rail.
+# strap. Supply straps run to their rail. A signal on one contact only gets
+# the full strap as well where neither neighbouring gate has a device in the
+# other row, so that it reaches every track from 1 to 7.
 proc row::straps {} {
     variable columns
     variable strap_span
@@ -232,6 +234,13 @@ proc row::straps {} {
             lappend pins [list $n $k cross]
             continue
         }
+        foreach {row other} {n p p n} {
+            set net [dict get $column $row]
+            if {[dict get $column $other] ne "-" || $net in {- VDD VSS} || ![lone $k $other]} continue
+            shape metal1 $net $x1 $n_low $x2 $p_high
+            lappend pins [list $net $k cross]
+            set $row -
+        }
         switch -- $n {
             - {}
             VSS {shape metal1 VSS $x1 0 $x2 $n_high}
@@ -249,6 +258,19 @@ proc row::straps {} {
             }
         }
     }
+}
+
+# True where no gate column beside contact column k has a device in the row
+proc row::lone {k row} {
+    variable columns
+    foreach j [list [expr {$k - 1}] [expr {$k + 1}]] {
+        if {$j < 0 || $j >= [llength $columns]} continue
+        set column [lindex $columns $j]
+        if {[dict get $column kind] eq "g" && [dict get $column $row] ne "-"} {
+            return 0
+        }
+    }
+    return 1
 }
 
 # GATES
@@ -472,6 +494,7 @@ proc row::routes {labels routing} {
             shape metal2 $net $x1 [expr {$y - 0.10}] $x2 [expr {$y + 0.10}]
         }
     }
+
     return [list $links $used]
 }
 
