@@ -404,10 +404,12 @@ proc row::routes {labels routing} {
     variable pad_y
     variable reach
     variable side_keepout
+    variable space
 
     set width [width]
     set links {}
     set used {}
+    set landings {}
 
     # Jogs join two segments of a net with a Metal2 rise at a column
     dict for {net segments} $routing {
@@ -470,6 +472,7 @@ proc row::routes {labels routing} {
                     if {$track ni [dict get $reach $part]} continue
                     cut $x $y
                     shape metal1 $net [expr {$x - 0.11}] [expr {$y - 0.15}] [expr {$x + 0.11}] [expr {$y + 0.15}]
+                    dict lappend landings [list $net $x] $y
                     shape metal2 $net [expr {$x - 0.15}] [expr {$y - 0.10}] [expr {$x + 0.15}] [expr {$y + 0.10}]
                 }
                 lappend attached $x
@@ -495,6 +498,17 @@ proc row::routes {labels routing} {
         }
     }
 
+    # Via pads on neighbouring tracks of one strap leave a notch under the
+    # Metal1 space beside the strap, so the pads are joined into one
+    dict for {key ys} $landings {
+        lassign $key net x
+        set ys [lsort -real -unique $ys]
+        foreach low [lrange $ys 0 end-1] high [lrange $ys 1 end] {
+            if {$high - $low < 0.30 + [dict get $space metal1]} {
+                shape metal1 $net [expr {$x - 0.11}] $low [expr {$x + 0.11}] $high
+            }
+        }
+    }
     return [list $links $used]
 }
 
