@@ -208,7 +208,9 @@ proc row::diffusion {} {
 
 # STRAPS
 # A net on both contacts of a column runs through the middle band as one
-# strap. Supply straps run to their rail.
+# strap. Supply straps run to their rail. A signal on one contact only gets
+# the full strap as well where neither neighbouring gate has a device in the
+# other row, so that it reaches every track from 1 to 7.
 proc row::straps {} {
     variable columns
     variable strap_span
@@ -232,6 +234,13 @@ proc row::straps {} {
             lappend pins [list $n $k cross]
             continue
         }
+        foreach {row other} {n p p n} {
+            set net [dict get $column $row]
+            if {[dict get $column $other] ne "-" || $net in {- VDD VSS} || ![lone $k $other]} continue
+            shape metal1 $net $x1 $n_low $x2 $p_high
+            lappend pins [list $net $k cross]
+            set $row -
+        }
         switch -- $n {
             - {}
             VSS {shape metal1 VSS $x1 0 $x2 $n_high}
@@ -249,6 +258,19 @@ proc row::straps {} {
             }
         }
     }
+}
+
+# True where no gate column beside contact column k has a device in the row
+proc row::lone {k row} {
+    variable columns
+    foreach j [list [expr {$k - 1}] [expr {$k + 1}]] {
+        if {$j < 0 || $j >= [llength $columns]} continue
+        set column [lindex $columns $j]
+        if {[dict get $column kind] eq "g" && [dict get $column $row] ne "-"} {
+            return 0
+        }
+    }
+    return 1
 }
 
 # GATES
@@ -382,10 +404,12 @@ proc row::routes {labels routing} {
     variable pad_y
     variable reach
     variable side_keepout
+    variable space
 
     set width [width]
     set links {}
     set used {}
+    set landings {}
 
     # Jogs join two segments of a net with a Metal2 rise at a column
     dict for {net segments} $routing {
@@ -448,6 +472,7 @@ proc row::routes {labels routing} {
                     if {$track ni [dict get $reach $part]} continue
                     cut $x $y
                     shape metal1 $net [expr {$x - 0.11}] [expr {$y - 0.15}] [expr {$x + 0.11}] [expr {$y + 0.15}]
+                    dict lappend landings [list $net $x] $y
                     shape metal2 $net [expr {$x - 0.15}] [expr {$y - 0.10}] [expr {$x + 0.15}] [expr {$y + 0.10}]
                 }
                 lappend attached $x
@@ -470,6 +495,18 @@ proc row::routes {labels routing} {
                 error "$net: segment $segment on a rail track runs too near a side"
             }
             shape metal2 $net $x1 [expr {$y - 0.10}] $x2 [expr {$y + 0.10}]
+        }
+    }
+
+    # Via pads on neighbouring tracks of one strap leave a notch under the
+    # Metal1 space beside the strap, so the pads are joined into one
+    dict for {key ys} $landings {
+        lassign $key net x
+        set ys [lsort -real -unique $ys]
+        foreach low [lrange $ys 0 end-1] high [lrange $ys 1 end] {
+            if {$high - $low < 0.30 + [dict get $space metal1]} {
+                shape metal1 $net [expr {$x - 0.11}] $low [expr {$x + 0.11}] $high
+            }
         }
     }
     return [list $links $used]
