@@ -10,23 +10,24 @@ namespace eval row {
     variable end_margin 0.30
 
     # DEVICE ROWS
-    variable n_top 1.24
+    variable n_top 1.235
     variable p_bottom 2.18
     variable landing 0.35 ;# least diffusion height under a contact
     variable endcap 0.18  ;# poly past the diffusion
 
     # GATE PADS
-    variable pad_y {low 1.47 high 1.95}
+    variable pad_y {low 1.455 high 1.935}
     variable pad_size 0.30
 
     # METAL2 TRACKS
     # Tracks 0 and 8 lie over the rails and are reached only by drops from
-    # gate pads. Straps reach 1 and 2 (nMOS), 5 to 7 (pMOS), or 1 to 7 where
+    # gate pads. They keep 0.105 um from the cell's top and bottom, half the
+    # Metal2 space, because a flipped row puts its own rail tracks opposite. Straps reach 1 and 2 (nMOS), 5 to 7 (pMOS), or 1 to 7 where
     # a strap runs from an nMOS to a pMOS contact.
-    variable tracks {0 0.19 1 0.60 2 1.01 3 1.47 4 1.95 5 2.36 6 2.77 7 3.18 8 3.59}
+    variable tracks {0 0.21 1 0.62 2 1.03 3 1.455 4 1.935 5 2.345 6 2.755 7 3.165 8 3.575}
     variable pad_track {low 3 high 4}
     variable reach {n {1 2} p {5 6 7} cross {1 2 3 4 5 6 7}}
-    variable strap_span {n {0.455 1.17} p {2.25 3.325}}
+    variable strap_span {n {0.455 1.165} p {2.25 3.325}}
     variable side_keepout 0.60 ;# no Metal2 on tracks 0 and 8 this close to a side
 
     # SPACINGS OF THE OWN CHECK
