@@ -41,7 +41,7 @@ test nodes-project {the flip-flop's node file matches its schematic} {
         if {[dict get $entry path] eq "no"} { lappend off_path $net }
     }
     list [dict size $table] [lsort $writers] [lsort $off_path] [llength [nodes::pairs $table]]
-} {32 {m0 m2 s0 s2} {s1 s3 sw1_n sw1_p sw2_n sw2_p} 6}
+} {34 {m0 m2 s0 s2} {clk_s1 clk_s2 s1 s3 sw1_n sw1_p sw2_n sw2_p} 6}
 
 # REFUSALS
 test nodes-extra {a net that is not in the schematic is refused} -body {
