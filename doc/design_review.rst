@@ -94,7 +94,7 @@ First review
 Second review
 -------------
 
-These cases were raised by reading the plan; none of the parts they concern is built yet, so none could be simulated. Each has a row in signoff/pending, and the rule it sets is given here so that the part is built to it.
+These cases were raised by reading the plan. The parts they concern are built in steps, and each case keeps a row in signoff/pending until its test or run exists. The rule it sets is given here so that the part is built to it.
 
 .. list-table::
    :header-rows: 1
@@ -107,11 +107,11 @@ These cases were raised by reading the plan; none of the parts they concern is b
    * - C1
      - One strike on the driver of the single RESET_B net dips it low, and both reset drivers of every hardened cell then clear the whole map at once.
      - The two reset (set) drivers of a hardened cell take separate pins, fed by separately buffered nets through macro and block, and the strike bench strikes each such net with its real driver and load.
-     - not built yet
+     - zx_sedfr_dice_1 carries the cell's part: RESET_B1 and RESET_B2 each gate a pair of pull-ups on one write node of each latch (cells/zx_sedfr_dice_1.cdl, matched by LVS). doc/zx_sedfr_dice_1_reset.sp shows on the extracted cell at the slow corner that a 200 ps pulse on one pin keeps both stored values and that both pins clear the cell. The strikes on each reset net at its driver (strike bench) and the block's buffering are not built yet.
    * - C2
      - With both multiplexer copies fed back from the single Q net, a strike on Q or on the slave node behind it just before an edge writes the wrong value into both master write nodes.
      - Each multiplexer copy is fed back from a different same-value slave node through its own buffer, and Q, Q_N and every storage node are struck across the rising edge too.
-     - not built yet
+     - zx_sedfr_dice_1 carries the circuit part: copy 1 holds from s0 and copy 2 from s2, each through an inverter of its own, and Q and Q_N have inverters of their own, with no path from Q back into the cell (cells/zx_sedfr_dice_1.cdl, matched by LVS, and the logic check of its Verilog model). The strikes across the edge (strike bench) are not built yet.
    * - C3
      - The two reset drivers (and the two multiplexer copies at an edge) together clear the cell, but the pair strikes and the spacing probe look only at storage node pairs.
      - Pair strikes are drawn from every internal net, with multiplexer outputs struck across an edge, and the probe measures every pair that flips the cell.

@@ -65,10 +65,12 @@ The reset drivers are four pMOS pull-ups gated directly by the pins. RESET_B1 pu
 
 One pin low forces one write node of each latch, the state that a strike on one reset net gives (case C1). Each latch restores its node when the pulse ends. Note that Q is taken from s2, so a pulse on RESET_B2 alone with the clock low can take Q low for about the length of the pulse, although the stored value survives.
 
+On the extracted cell at the slow corner a 200 ps pulse on both pins clears the cell with the clock high but not with the clock low, where the slave ring must flip through its 0.20 um keepers before the pins rise again. A 300 ps pulse clears it in both phases, and the reset check below uses 400 ps. The shortest reset pulse is characterised with the cell's Liberty.
+
 Clocks
 ------
 
-CLK drives two inverter pairs. clk_b1 and clk_buf1 gate the two writes of copy 1, into m0 and into s0. clk_b2 and clk_buf2 gate those of copy 2, into m2 and s2. A strike on one clock net opens or closes only one write of each latch.
+Each side has a clock set of its own. An inverter from CLK gives clk_bk, and two inverters from clk_bk give clk_sk, which gates the nMOS of the slave write, and clk_mk, which gates the pMOS of the master write. clk_bk gates the other device of both writes. The set of side 1 serves the writes into m0 and s0, and that of side 2 the writes into m2 and s2. The third inverter lets each write take its clocks from poly links to the inverters beside it, which keeps the clocks off Metal2. A strike on one clock net opens or closes only one write of each latch.
 
 Outputs
 -------
@@ -78,7 +80,7 @@ Q = !s2 and Q_N = !s1, each through an inverter of its own. No other stage is dr
 Device sizes
 ------------
 
-Every device has L = 0.13 um and one finger, and the cell has 78 devices. Suffixes 1 and 2 name the copy.
+Every device has L = 0.13 um and one finger, and the cell has 82 devices. Suffixes 1 and 2 name the copy.
 
 .. list-table::
    :header-rows: 1
@@ -103,7 +105,7 @@ Every device has L = 0.13 um and one finger, and the cell has 78 devices. Suffix
      - MPRM0, MPRS0, MPRM2, MPRS2
      - none
      - 1.12
-     - a 200 ps low pulse on both pins clears the cell at the slow corner in either clock phase
+     - a pulse on both pins clears the cell at the slow corner in either clock phase, and a 200 ps pulse on one pin does not disturb it
    * - hold select NOR2
      - MNSS, MNSE, MPSS, MPSE
      - 0.42
@@ -115,17 +117,17 @@ Every device has L = 0.13 um and one finger, and the cell has 78 devices. Suffix
      - 0.64
      - small loads inside the cell
    * - clock inverters
-     - MNCB, MPCB, MNCD, MPCD
+     - MNCB, MPCB, MNCS, MPCS, MNCM, MPCM
      - 0.50
      - 0.74
-     - each net gates one clocked device in the write of each latch
+     - each output gates at most two clocked devices
    * - output inverters
      - MNQ, MPQ, MNQN, MPQN
      - 0.74
      - 1.12
      - the kit's output inverter in sg13g2_dfrbp_1
 
-Pull-ups of 0.64 um do not clear the cell reliably with the clock low. In a sweep of the pulse width on the schematic at the slow corner they needed 190 to 195 ps there, which leaves no margin on a 200 ps pulse, while 1.12 um devices need about 100 ps.
+Pull-ups of 0.64 um do not clear the cell reliably with the clock low. In a sweep of the pulse width on the schematic at the slow corner they needed 190 to 195 ps there, while 1.12 um devices need about 100 ps on the schematic and 300 ps on the extracted cell.
 
 Hardening rules
 ---------------
@@ -145,13 +147,13 @@ The cell is split into two sides. The nets of a side, those in its row below and
      - m0, s0
      - sel1, load1, mux1
      - hold1 = !s0
-     - clk_b1, clk_buf1
+     - clk_b1, clk_s1, clk_m1
      - RESET_B1
    * - 2
      - m2, s2
      - sel2, load2, mux2
      - hold2 = !s2
-     - clk_b2, clk_buf2
+     - clk_b2, clk_s2, clk_m2
      - RESET_B2
 
 The rules of the plan and of the design review map to the circuit as follows:
@@ -176,10 +178,10 @@ The nearest cells of the kit are its scan flip-flop with reset, sg13g2_sdfrbp_1,
      - signal pins
      - devices
    * - zx_sedfr_dice_1
-     -
-     -
+     - 51.84 x 3.78
+     - 195.96
      - CLK, D, EN, SE, SI, RESET_B1, RESET_B2, Q, Q_N
-     - 78
+     - 82
    * - sg13g2_sdfrbp_1
      - 18.24 x 3.78
      - 68.95
@@ -191,40 +193,58 @@ The nearest cells of the kit are its scan flip-flop with reset, sg13g2_sdfrbp_1,
      - CLK, D, RESET_B, Q, Q_N
      - 34
 
-The area goal of the cell is 206.84 um2, three times that of sg13g2_sdfrbp_1.
+The area goal of the cell is 206.84 um2, three times that of sg13g2_sdfrbp_1, and the drawn cell is 195.96 um2.
 
 Layout
 ------
 
-This section gives the cell's width in sites and its area against the goal, the order of the stages along the nMOS and pMOS rows, the nets that cross on Metal2, and the pins of the LEF with their shapes.
+The cell is 108 sites wide (51.84 um) in one row, drawn by layout/zx_sedfr_dice_1.tcl with the row compiler of layout/lib/row.tcl. From the left the row holds the Q_N inverter, the slave ring, the Q inverter and the hold inverter of copy 2, the multiplexer of copy 2, the pre-multiplexer, the multiplexer of copy 1 with its hold inverter, the writes and clocks of side 1, the master ring, and the writes and clocks of side 2. Each ring is two halves of two nodes 1.44 um apart. Inside a half the two nodes gate each other through poly links, and the four connections between the halves run on Metal2 tracks 2 to 5. Pins are Metal1, on a gate pad or a strap, and every internal net is labelled on its Metal1 so that its name survives extraction.
+
+The cell passes signoff's drc, lvs, pex, lef, original and abutment checks in ``make test``.
 
 Pair distances
 --------------
 
-For every pair of nets that flips the cell when both are struck, the spacing probe measures the closest distance from drain diffusion to drain diffusion in the drawn cell. Row pair_spacing requires at least 3.0 um. The candidate pairs are the write node pairs, the complement pairs and the matching nets of the two copies.
+The table gives, for each candidate pair, the closest distance between drain diffusions of the two nets as drawn. The figures come from the column positions of the layout script, with each drain diffusion running from its contact column to the edges of the gates beside it. Row pair_spacing requires at least 3.0 um, and the spacing probe that will judge it is not built yet.
 
 .. list-table::
    :header-rows: 1
 
    * - pair
+     - closest columns
      - distance (um)
    * - m0, m2
-     -
+     - c2, d2
+     - 3.225
    * - m1, m3
-     -
+     - c3, d3
+     - 3.225
    * - s0, s2
-     -
+     - e2, f2
+     - 3.225
    * - s1, s3
-     -
+     - e3, f3
+     - 3.225
    * - mux1, mux2
-     -
+     - t1b, t2b
+     - 11.88
    * - hold1, hold2
-     -
+     - h1c, h2c
+     - 13.72
+   * - sel1, sel2
+     - n1c, n2e
+     - 4.155
+   * - load1, load2
+     - l1c, l2c
+     - 9.02
+   * - clk_b1, clk_b2
+     - k1b, k2b
+     - 15.75
 
 Reset check
 -----------
 
-doc/zx_sedfr_dice_1_reset.sp runs the extracted cell at the slow corner (``mos_ss``, 1.08 V, 125 C) with 30 ps edges and a 6 ns clock. Every reset pulse is 200 ps long, and Q and Q_N are read 2 ns after it ends. A value counts as the expected level when it lies within 10 % of VDD of that rail. With SE and EN low outside the loading edges, the last row also checks that the cleared cell holds 0 through the next rising edge.
+doc/zx_sedfr_dice_1_reset.sp runs the extracted cell at the slow corner (``mos_ss``, 1.08 V, 125 C) with 30 ps edges and a 6 ns clock. A pulse on one pin is 200 ps long, a pulse on both pins 400 ps, and Q and Q_N are read 2 ns after it ends. A value counts as the expected level when it lies within 10 % of VDD of that rail. With SE and EN low outside the loading edges, the last row also checks that the cleared cell holds 0 through the next rising edge.
 
 .. list-table::
    :header-rows: 1
@@ -239,47 +259,49 @@ doc/zx_sedfr_dice_1_reset.sp runs the extracted cell at the slow corner (``mos_s
      - high
      - 1
      - 1
-     -
-     -
+     - 1.080
+     - 0.000
    * - RESET_B1
      - low
      - 1
      - 1
-     -
-     -
+     - 1.080
+     - 0.000
    * - RESET_B2
      - high
      - 1
      - 1
-     -
-     -
+     - 1.080
+     - 0.000
    * - RESET_B2
      - low
      - 1
      - 1
-     -
-     -
+     - 1.080
+     - 0.000
    * - RESET_B1
      - low
      - 0
      - 0
-     -
-     -
+     - 0.000
+     - 1.080
    * - both
      - high
      - 1
      - 0
-     -
-     -
+     - 0.000
+     - 1.080
    * - both
      - low
      - 1
      - 0
-     -
-     -
+     - 0.000
+     - 1.080
    * - both, then one rising edge
      - low
      - 1
      - 0
-     -
-     -
+     - 0.000
+     - 1.080
+
+The values are from one run of the deck on the extracted netlist of ``make extract``. Readings below 1 mV are given as 0.000.

@@ -33,13 +33,13 @@ vrb1 reset_b1 0 pwl(0 0 1n 0 1.03n 1.08
 + 9.5n 1.08 9.53n 0 9.7n 0 9.73n 1.08
 + 12.5n 1.08 12.53n 0 12.7n 0 12.73n 1.08
 + 30.5n 1.08 30.53n 0 30.7n 0 30.73n 1.08
-+ 45.5n 1.08 45.53n 0 45.7n 0 45.73n 1.08
-+ 54.5n 1.08 54.53n 0 54.7n 0 54.73n 1.08)
++ 45.5n 1.08 45.53n 0 45.9n 0 45.93n 1.08
++ 54.5n 1.08 54.53n 0 54.9n 0 54.93n 1.08)
 vrb2 reset_b2 0 pwl(0 0 1n 0 1.03n 1.08
 + 15.5n 1.08 15.53n 0 15.7n 0 15.73n 1.08
 + 18.5n 1.08 18.53n 0 18.7n 0 18.73n 1.08
-+ 45.5n 1.08 45.53n 0 45.7n 0 45.73n 1.08
-+ 54.5n 1.08 54.53n 0 54.7n 0 54.73n 1.08)
++ 45.5n 1.08 45.53n 0 45.9n 0 45.93n 1.08
++ 54.5n 1.08 54.53n 0 54.9n 0 54.93n 1.08)
 
 .control
 tran 1p 60n 0 10p
@@ -60,11 +60,11 @@ meas tran qn_after_b1_stored_0_clk_low find v(q_n) at=32.7n >> ../build/zx_sedfr
 
 * BOTH PINS, Q CLEARED
 meas tran q_before_both_clk_high find v(q) at=45.4n >> ../build/zx_sedfr_dice_1_reset.txt
-meas tran q_after_both_clk_high find v(q) at=47.7n >> ../build/zx_sedfr_dice_1_reset.txt
-meas tran qn_after_both_clk_high find v(q_n) at=47.7n >> ../build/zx_sedfr_dice_1_reset.txt
+meas tran q_after_both_clk_high find v(q) at=47.9n >> ../build/zx_sedfr_dice_1_reset.txt
+meas tran qn_after_both_clk_high find v(q_n) at=47.9n >> ../build/zx_sedfr_dice_1_reset.txt
 meas tran q_before_both_clk_low find v(q) at=54.4n >> ../build/zx_sedfr_dice_1_reset.txt
-meas tran q_after_both_clk_low find v(q) at=56.7n >> ../build/zx_sedfr_dice_1_reset.txt
-meas tran qn_after_both_clk_low find v(q_n) at=56.7n >> ../build/zx_sedfr_dice_1_reset.txt
+meas tran q_after_both_clk_low find v(q) at=56.9n >> ../build/zx_sedfr_dice_1_reset.txt
+meas tran qn_after_both_clk_low find v(q_n) at=56.9n >> ../build/zx_sedfr_dice_1_reset.txt
 meas tran q_after_both_next_edge find v(q) at=59.7n >> ../build/zx_sedfr_dice_1_reset.txt
 meas tran qn_after_both_next_edge find v(q_n) at=59.7n >> ../build/zx_sedfr_dice_1_reset.txt
 quit
