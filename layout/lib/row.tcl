@@ -22,8 +22,10 @@ namespace eval row {
     # METAL2 TRACKS
     # Tracks 0 and 8 lie over the rails and are reached only by drops from
     # gate pads. They keep 0.105 um from the cell's top and bottom, half the
-    # Metal2 space, because a flipped row puts its own rail tracks opposite. Straps reach 1 and 2 (nMOS), 5 to 7 (pMOS), or 1 to 7 where
-    # a strap runs from an nMOS to a pMOS contact.
+    # Metal2 space, because a flipped row puts its own rail tracks opposite.
+    # Straps reach 1 and 2 (nMOS), 5 to 7 (pMOS), or 1 to 7 where a strap
+    # runs from an nMOS to a pMOS contact. The pad levels sit 0.07 um from
+    # the diffusions (Gat.d) and 0.18 um apart (Gat.b) to make room for this.
     variable tracks {0 0.21 1 0.62 2 1.03 3 1.455 4 1.935 5 2.345 6 2.755 7 3.165 8 3.575}
     variable pad_track {low 3 high 4}
     variable reach {n {1 2} p {5 6 7} cross {1 2 3 4 5 6 7}}
