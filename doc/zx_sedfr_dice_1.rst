@@ -65,7 +65,7 @@ The reset drivers are four pMOS pull-ups gated directly by the pins. RESET_B1 pu
 
 One pin low forces one write node of each latch, the state that a strike on one reset net gives (case C1). Each latch restores its node when the pulse ends. Note that Q is taken from s2, so a pulse on RESET_B2 alone with the clock low can take Q low for about the length of the pulse, although the stored value survives.
 
-On the extracted cell at the slow corner a 200 ps pulse on both pins clears the cell with the clock high but not with the clock low, where the slave ring must flip through its 0.20 um keepers before the pins rise again. A 300 ps pulse clears it in both phases, and the reset check below uses 400 ps. The shortest reset pulse is characterised with the cell's Liberty.
+On the extracted cell at the slow corner a 200 ps pulse on both pins clears the cell with the clock high but not with the clock low, where the slave ring must flip through its 0.20 um keepers before the pins rise again. A 300 ps pulse clears it in both phases, and the reset check below records both the 400 ps and the 200 ps pulse. The shortest reset pulse is characterised with the cell's Liberty.
 
 Clocks
 ------
@@ -244,7 +244,7 @@ The table gives, for each candidate pair, the closest distance between drain dif
 Reset check
 -----------
 
-doc/zx_sedfr_dice_1_reset.sp runs the extracted cell at the slow corner (``mos_ss``, 1.08 V, 125 C) with 30 ps edges and a 6 ns clock. A pulse on one pin is 200 ps long, a pulse on both pins 400 ps, and Q and Q_N are read 2 ns after it ends. A value counts as the expected level when it lies within 10 % of VDD of that rail. With SE and EN low outside the loading edges, the last row also checks that the cleared cell holds 0 through the next rising edge.
+doc/zx_sedfr_dice_1_reset.sp runs the extracted cell at the slow corner (``mos_ss``, 1.08 V, 125 C) with 30 ps edges and a 6 ns clock. A pulse on one pin is 200 ps long. Both pins are pulled low for 400 ps and, in the last two rows, for 200 ps. Q and Q_N are read 2 ns after each pulse ends. A value counts as the expected level when it lies within 10 % of VDD of that rail. With SE and EN low outside the loading edges, the last row also checks that the cleared cell holds 0 through the next rising edge.
 
 .. list-table::
    :header-rows: 1
@@ -303,5 +303,17 @@ doc/zx_sedfr_dice_1_reset.sp runs the extracted cell at the slow corner (``mos_s
      - 0
      - 0.000
      - 1.080
+   * - both, 200 ps
+     - high
+     - 1
+     - 0
+     - 0.000
+     - 1.080
+   * - both, 200 ps
+     - low
+     - 1
+     - 0
+     - 1.080
+     - 0.000
 
-The values are from one run of the deck on the extracted netlist of ``make extract``. Readings below 1 mV are given as 0.000.
+The values are from one run of the deck on the extracted netlist of ``make extract``. Readings below 1 mV are given as 0.000. The last row is a miss: a 200 ps pulse on both pins leaves a stored 1 in place with the clock low, because the slave ring has not flipped when the pins rise. A 300 ps pulse clears it (one run of a copy of the deck with that width).

@@ -24,7 +24,8 @@ vclk clk 0 pulse(0 1.08 3n 30p 30p 2.97n 6n)
 vse se 0 0
 vsi si 0 0
 ven en 0 pwl(0 1.08 4.5n 1.08 4.53n 0 22n 0 22.03n 1.08 28n 1.08 28.03n 0
-+ 34n 0 34.03n 1.08 40n 1.08 40.03n 0 48.5n 0 48.53n 1.08 52n 1.08 52.03n 0)
++ 34n 0 34.03n 1.08 40n 1.08 40.03n 0 48.5n 0 48.53n 1.08 52n 1.08 52.03n 0
++ 61.5n 0 61.53n 1.08 64n 1.08 64.03n 0 73.5n 0 73.53n 1.08 76n 1.08 76.03n 0)
 vd d 0 pwl(0 1.08 22n 1.08 22.03n 0 34n 0 34.03n 1.08)
 
 * RESET PINS
@@ -34,15 +35,19 @@ vrb1 reset_b1 0 pwl(0 0 1n 0 1.03n 1.08
 + 12.5n 1.08 12.53n 0 12.7n 0 12.73n 1.08
 + 30.5n 1.08 30.53n 0 30.7n 0 30.73n 1.08
 + 45.5n 1.08 45.53n 0 45.9n 0 45.93n 1.08
-+ 54.5n 1.08 54.53n 0 54.9n 0 54.93n 1.08)
++ 54.5n 1.08 54.53n 0 54.9n 0 54.93n 1.08
++ 69.5n 1.08 69.53n 0 69.7n 0 69.73n 1.08
++ 78.5n 1.08 78.53n 0 78.7n 0 78.73n 1.08)
 vrb2 reset_b2 0 pwl(0 0 1n 0 1.03n 1.08
 + 15.5n 1.08 15.53n 0 15.7n 0 15.73n 1.08
 + 18.5n 1.08 18.53n 0 18.7n 0 18.73n 1.08
 + 45.5n 1.08 45.53n 0 45.9n 0 45.93n 1.08
-+ 54.5n 1.08 54.53n 0 54.9n 0 54.93n 1.08)
++ 54.5n 1.08 54.53n 0 54.9n 0 54.93n 1.08
++ 69.5n 1.08 69.53n 0 69.7n 0 69.73n 1.08
++ 78.5n 1.08 78.53n 0 78.7n 0 78.73n 1.08)
 
 .control
-tran 1p 60n 0 10p
+tran 1p 84n 0 10p
 
 * ONE PIN ALONE, Q STAYS
 meas tran q_before_b1 find v(q) at=9.4n > ../build/zx_sedfr_dice_1_reset.txt
@@ -67,6 +72,14 @@ meas tran q_after_both_clk_low find v(q) at=56.9n >> ../build/zx_sedfr_dice_1_re
 meas tran qn_after_both_clk_low find v(q_n) at=56.9n >> ../build/zx_sedfr_dice_1_reset.txt
 meas tran q_after_both_next_edge find v(q) at=59.7n >> ../build/zx_sedfr_dice_1_reset.txt
 meas tran qn_after_both_next_edge find v(q_n) at=59.7n >> ../build/zx_sedfr_dice_1_reset.txt
+
+* BOTH PINS FOR 200 PS ONLY
+meas tran q_before_short_clk_high find v(q) at=69.4n >> ../build/zx_sedfr_dice_1_reset.txt
+meas tran q_after_short_clk_high find v(q) at=71.7n >> ../build/zx_sedfr_dice_1_reset.txt
+meas tran qn_after_short_clk_high find v(q_n) at=71.7n >> ../build/zx_sedfr_dice_1_reset.txt
+meas tran q_before_short_clk_low find v(q) at=78.4n >> ../build/zx_sedfr_dice_1_reset.txt
+meas tran q_after_short_clk_low find v(q) at=80.7n >> ../build/zx_sedfr_dice_1_reset.txt
+meas tran qn_after_short_clk_low find v(q_n) at=80.7n >> ../build/zx_sedfr_dice_1_reset.txt
 quit
 .endc
 .end
