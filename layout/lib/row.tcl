@@ -411,7 +411,6 @@ proc row::routes {labels routing} {
 
     set width [width]
     set links {}
-    set used {}
     set landings {}
 
     # Jogs join two segments of a net with a Metal2 rise at a column
@@ -480,7 +479,6 @@ proc row::routes {labels routing} {
                 }
                 lappend attached $x
                 lappend links [list $net $segment $pin]
-                dict set used $pin 1
             }
             if {[llength $attached] < 2} {
                 error "$net: segment $segment takes [llength $attached] pin"
@@ -512,7 +510,7 @@ proc row::routes {labels routing} {
             }
         }
     }
-    return [list $links $used]
+    return $links
 }
 
 # VIA1
@@ -654,6 +652,8 @@ proc row::draw {list routing {pad_levels {}}} {
 
     set labels [place $list]
     set width [width]
+
+    # The rails take part in the spacing check only; leaf::rails draws them
     set half [expr {$slice::rail_width / 2.0}]
     shape metal1 VSS 0 -$half $width $half
     shape metal1 VDD 0 [expr {$slice::height - $half}] $width [expr {$slice::height + $half}]
@@ -666,14 +666,14 @@ proc row::draw {list routing {pad_levels {}}} {
     diffusion
     straps
     gates $levels $labels
-    lassign [routes $labels $routing] links used
+    set links [routes $labels $routing]
 
     set faults [concat [connected $links] [clashes]]
     if {[llength $faults] > 0} {
         error "row: [llength $faults] faults\n[join $faults \n]"
     }
 
-    foreach item $shapes {
+    foreach item [lrange $shapes 2 end] {
         lassign $item layer net x1 y1 x2 y2
         leaf::paint $layer $x1 $y1 $x2 $y2
     }
