@@ -77,11 +77,21 @@ namespace eval pool {
         set channel [open $deck w]
         puts $channel [dict get $job deck]
         close $channel
+        if {[dict exists $job files]} {
+            dict for {file text} [dict get $job files] {
+                set channel [open [file join $folder $file] w]
+                puts $channel $text
+                close $channel
+            }
+        }
         file delete [file join $folder $name.log] [file join $folder $name.err]
 
         # ngspice's notes on stderr interleave with stdout mid-line, so each
-        # stream is kept and parsed on its own
-        set command [list sh -c {cd "$1" && exec ngspice -b "$2" 2>"$3"} sh $folder $name.sp $name.err]
+        # stream is kept and parsed on its own. A job with a command of its own
+        # (a search that drives ngspice) runs that in place of ngspice.
+        set program [list ngspice -b $name.sp]
+        if {[dict exists $job command]} { set program [dict get $job command] }
+        set command [list sh -c {cd "$1" && shift && exec "$@" 2>"$0"} $name.err $folder {*}$program]
         set pipe [open |$command r]
         fconfigure $pipe -blocking 0 -buffering line
         set state(log,$pipe) ""
