@@ -2,7 +2,7 @@ ARRAY ?= 4
 JOBS ?= $(shell env -u OMP_NUM_THREADS nproc)
 
 CELLS := zx_xpt_1 zx_tap_1 zx_tia_1 zx_sedfr_dice_1
-CHAR_CELLS := zx_xpt_1 zx_tap_1 zx_tia_1
+CHAR_CELLS := zx_xpt_1 zx_tap_1 zx_tia_1 zx_sedfr_dice_1
 UNTIMED := $(filter-out $(CHAR_CELLS),$(CELLS))
 CORNERS := typ_1p20V_25C slow_1p08V_125C
 CONFIG := signoff/zexbar.toml

@@ -62,10 +62,11 @@ namespace eval bench {
     #   points: list of {slew_ns load_pf}; pulls: output -> {pull0 pwl, pull1 pwl}
     #   fixed: extra deck lines; driven: output -> source pwl points in place of a load
     #   levels: input -> {low high} where it does not swing rail to rail
+    #   settle: time added to every point for a cell's own delay
     proc transient_deck {corner title netlist cell ports start movers points columns prefix args} {
         variable edge_start
         variable steps_per_run
-        set options [dict merge {pulls {} fixed {} driven {} outputs {} levels {}} $args]
+        set options [dict merge {pulls {} fixed {} driven {} outputs {} levels {} settle 0} $args]
         set vdd [dict get $corner vdd]
         set levels [dict get $options levels]
 
@@ -101,7 +102,9 @@ namespace eval bench {
         lappend lines ".control" "set wr_singlescale"
         lappend lines "compose point_ramp values [join [lmap point $listed {ramp_time [lindex $point 0]}] { }]"
         lappend lines "compose point_load values [join [lmap point $listed {expr {[lindex $point 1] * 1e-12}}] { }]"
-        lappend lines "compose point_stop values [join [lmap point $listed {run_time {*}$point}] { }]"
+        lappend lines "compose point_stop values [join [lmap point $listed {
+            expr {[run_time {*}$point] + [dict get $options settle]}
+        }] { }]"
         lappend lines "let k = 0"
         lappend lines "while k < [llength $points]"
         lappend lines "  let ramp_end = $edge_start + point_ramp\[k\]"

@@ -1,7 +1,7 @@
 set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
-foreach file {sim/corner.tcl sim/deck.tcl sim/pool.tcl char/levels.tcl
-              char/logic.tcl char/measure.tcl char/bench.tcl char/plan.tcl char/figures.tcl char/liberty.tcl} {
+foreach file {sim/corner.tcl sim/deck.tcl sim/pool.tcl char/levels.tcl char/logic.tcl char/measure.tcl
+              char/bench.tcl char/plan.tcl char/figures.tcl char/sequential.tcl char/liberty.tcl} {
     source [file join $root $file]
 }
 
@@ -202,6 +202,7 @@ namespace eval characterise {
         set jobs {}
         set areas {}
         set plan::readers {}
+        set sequential::readers {}
         foreach cell [dict get $options cells_list] {
             set description [logic::description $cell]
             set netlist [file normalize [file join [dict get $options netlists] $cell.spice]]
@@ -209,7 +210,11 @@ namespace eval characterise {
             plan::check_ports $description $ports $cell
             dict set areas $cell [plan::area [file join [dict get $options lef] $cell.lef] $cell]
             set levels [levels::read [dict get $options config] $cell [dict get $corner vdd]]
-            lappend jobs {*}[plan::jobs $cell $description $corner $netlist $ports $levels]
+            if {[sequential::is_sequential $description]} {
+                lappend jobs {*}[sequential::jobs $cell $description $corner $netlist $ports]
+            } else {
+                lappend jobs {*}[plan::jobs $cell $description $corner $netlist $ports $levels]
+            }
         }
 
         set started [clock milliseconds]
@@ -220,7 +225,12 @@ namespace eval characterise {
 
         set lines [liberty::header $library $corner]
         foreach cell [dict get $options cells_list] {
-            set figures [assemble $cell [logic::description $cell] $corner $results [dict get $areas $cell]]
+            set description [logic::description $cell]
+            if {[sequential::is_sequential $description]} {
+                set figures [sequential::assemble $cell $description $corner $results [dict get $areas $cell]]
+            } else {
+                set figures [assemble $cell $description $corner $results [dict get $areas $cell]]
+            }
             lappend lines {*}[liberty::cell $cell $figures]
         }
         lappend lines "\}"

@@ -80,6 +80,11 @@ namespace eval liberty {
         set pad [string repeat " " $indent]
         set lines [list "$pad$kind ($template) {"]
         set rows {}
+        if {$template eq "scalar"} {
+            if {[llength $values] != 1} { error "$kind scalar has [llength $values] values" }
+            lappend lines "$pad  values ([quoted_list $values]);" "$pad\}"
+            return $lines
+        }
         if {$template eq "energy_template_5"} {
             lappend lines "$pad  index_1 ([quoted_list $bench::slews]);"
             lappend rows [quoted_list $values]
@@ -119,10 +124,19 @@ namespace eval liberty {
         }
         lappend lines "    pg_pin (VDD) {" "      voltage_name : VDD;" "      pg_type : primary_power;" "    }"
         lappend lines "    pg_pin (VSS) {" "      voltage_name : VSS;" "      pg_type : primary_ground;" "    }"
+        if {[dict exists $figures ff]} {
+            set ff [dict get $figures ff]
+            lappend lines "    ff ([join [dict get $ff names] {, }]) {"
+            foreach key {clocked_on next_state clear preset} {
+                if {[dict exists $ff $key]} { lappend lines "      $key : \"[dict get $ff $key]\";" }
+            }
+            lappend lines "    }"
+        }
 
         dict for {pin data} [dict get $figures inputs] {
             lappend lines "    pin ($pin) {"
             lappend lines "      direction : input;"
+            if {[dict exists $data clock] && [dict get $data clock]} { lappend lines "      clock : true;" }
             lappend lines "      related_power_pin : VDD;"
             lappend lines "      related_ground_pin : VSS;"
             lappend lines "      capacitance : [number [dict get $data capacitance]];"
@@ -130,11 +144,27 @@ namespace eval liberty {
             lappend lines "      fall_capacitance : [number [dict get $data fall_capacitance]];"
             lappend lines "      max_transition : [number [lindex $bench::slews end]];"
             foreach group [dict get $data power] {
+                set template [expr {[dict exists $group template] ? [dict get $group template] : "energy_template_5"}]
                 lappend lines "      internal_power () {"
-                lappend lines "        when : \"[dict get $group when]\";"
-                lappend lines {*}[table rise_power energy_template_5 [dict get $group rise] 8]
-                lappend lines {*}[table fall_power energy_template_5 [dict get $group fall] 8]
+                if {![dict exists $group template] || [dict get $group when] ne "1"} {
+                    lappend lines "        when : \"[dict get $group when]\";"
+                }
+                lappend lines {*}[table rise_power $template [dict get $group rise] 8]
+                lappend lines {*}[table fall_power $template [dict get $group fall] 8]
                 lappend lines "      }"
+            }
+            if {[dict exists $data constraints]} {
+                foreach group [dict get $data constraints] {
+                    lappend lines "      timing () {"
+                    lappend lines "        related_pin : \"[dict get $group related]\";"
+                    lappend lines "        timing_type : [dict get $group type];"
+                    foreach edge {rise fall} {
+                        if {[dict exists $group $edge]} {
+                            lappend lines {*}[table ${edge}_constraint scalar [list [dict get $group $edge]] 8]
+                        }
+                    }
+                    lappend lines "      }"
+                }
             }
             lappend lines "    }"
         }
@@ -165,8 +195,11 @@ namespace eval liberty {
             foreach group [dict get $data power] {
                 lappend lines "      internal_power () {"
                 lappend lines "        related_pin : \"[dict get $group pin]\";"
-                lappend lines {*}[table rise_power energy_template_5x5 [dict get $group rise] 8]
-                lappend lines {*}[table fall_power energy_template_5x5 [dict get $group fall] 8]
+                foreach edge {rise fall} {
+                    if {[dict exists $group $edge]} {
+                        lappend lines {*}[table ${edge}_power energy_template_5x5 [dict get $group $edge] 8]
+                    }
+                }
                 lappend lines "      }"
             }
             lappend lines "    }"

@@ -5,20 +5,35 @@ namespace eval logic {
     # CELL DESCRIPTIONS
     proc cell {name body} {
         variable cells
-        set description [dict create inputs {} pairs {} outputs {} leakage {}]
+        set description [dict create inputs {} pairs {} together {} outputs {} leakage {} \
+            ff {} storage {} races {} pulses {} energy {}]
         foreach {key value} $body {
             if {![dict exists $description $key]} {
                 error "cell $name: unknown key '$key'"
             }
             dict set description $key $value
         }
-        if {[llength [dict get $description pairs]] % 2 != 0} {
-            error "cell $name: pairs must be a list of leader and follower"
+        foreach key {pairs together} {
+            if {[llength [dict get $description $key]] % 2 != 0} {
+                error "cell $name: $key must be a list of leader and follower"
+            }
+            foreach {leader follower} [dict get $description $key] {
+                foreach pin [list $leader $follower] {
+                    if {$pin ni [dict get $description inputs]} {
+                        error "cell $name: pair pin $pin is not an input"
+                    }
+                }
+            }
         }
-        foreach {leader follower} [dict get $description pairs] {
-            foreach pin [list $leader $follower] {
-                if {$pin ni [dict get $description inputs]} {
-                    error "cell $name: pair pin $pin is not an input"
+        if {[dict size [dict get $description ff]] > 0} {
+            foreach key {clocked_on next_state clear} {
+                if {![dict exists $description ff $key]} {
+                    error "cell $name: ff has no $key"
+                }
+            }
+            foreach key {slave master} {
+                if {![dict exists $description storage $key] || [llength [dict get $description storage $key]] != 2} {
+                    error "cell $name: storage needs the $key nodes at the stored value and at its complement"
                 }
             }
         }
@@ -115,11 +130,21 @@ namespace eval logic {
         return $result
     }
 
+    # Pins that always equal a leader
+    proc copies {description} {
+        set result {}
+        foreach {leader follower} [dict get $description together] {
+            dict set result $follower $leader
+        }
+        return $result
+    }
+
     # Every legal input vector, followers set to the complement of their leaders
     proc vectors {description} {
         set followers [followers $description]
+        set copies [copies $description]
         set free [lmap pin [dict get $description inputs] {
-            if {[dict exists $followers $pin]} continue
+            if {[dict exists $followers $pin] || [dict exists $copies $pin]} continue
             set pin
         }]
         set result {}
@@ -134,6 +159,9 @@ namespace eval logic {
             dict for {follower leader} $followers {
                 dict set vector $follower [expr {1 - [dict get $vector $leader]}]
             }
+            dict for {follower leader} $copies {
+                dict set vector $follower [dict get $vector $leader]
+            }
             set ordered {}
             foreach pin [dict get $description inputs] {
                 dict set ordered $pin [dict get $vector $pin]
@@ -145,7 +173,7 @@ namespace eval logic {
 
     # The pins that move when one pin moves: the pin and its pair partner
     proc movers {description pin} {
-        foreach {leader follower} [dict get $description pairs] {
+        foreach {leader follower} [concat [dict get $description pairs] [dict get $description together]] {
             if {$pin eq $leader || $pin eq $follower} { return [list $leader $follower] }
         }
         return [list $pin]
