@@ -65,18 +65,41 @@ proc verilog_models::format_delay {value} {
     return [format %.4f $value]
 }
 
+proc verilog_models::format_constraint {value} {
+    if {![string is double -strict $value]} {
+        error "verilog: constraint '$value' is not a number"
+    }
+    return [format %.4f $value]
+}
+
 # Specify lines of one output pin from its Liberty timing groups
 proc verilog_models::specify_lines {pin_group output} {
     set lines {}
     set arcs {}
+    set edge_lines {}
     foreach timing [liberty_reader::children $pin_group timing] {
         set related [liberty_reader::attribute $timing related_pin]
         set type [liberty_reader::attribute $timing timing_type combinational]
-        set rise [liberty_reader::middle_value [liberty_reader::only_child $timing cell_rise]]
-        set fall [liberty_reader::middle_value [liberty_reader::only_child $timing cell_fall]]
-        dict set arcs $related $type [list $rise $fall]
+        switch -- $type {
+            combinational - three_state_enable - three_state_disable {
+                set rise [liberty_reader::middle_value [liberty_reader::only_child $timing cell_rise]]
+                set fall [liberty_reader::middle_value [liberty_reader::only_child $timing cell_fall]]
+                dict set arcs $related $type [list $rise $fall]
+            }
+            rising_edge {
+                set rise [format_delay [liberty_reader::middle_value [liberty_reader::only_child $timing cell_rise]]]
+                set fall [format_delay [liberty_reader::middle_value [liberty_reader::only_child $timing cell_fall]]]
+                lappend edge_lines "    (posedge $related => ($output : 1'bx)) = ($rise, $fall);"
+            }
+            clear - preset {
+                lappend edge_lines [reset_line $timing $type $related $output]
+            }
+            default {
+                error "verilog: timing_type $type from $related to $output is not understood"
+            }
+        }
     }
-    if {[dict size $arcs] == 0} {
+    if {[dict size $arcs] == 0 && [llength $edge_lines] == 0} {
         error "verilog: pin $output has no timing in the Liberty"
     }
 
@@ -98,6 +121,98 @@ proc verilog_models::specify_lines {pin_group output} {
             lappend values [format_delay $value]
         }
         lappend lines "    ($related => $output) = ([join $values {, }]);"
+    }
+    return [concat $lines $edge_lines]
+}
+
+# Path from the active edge of a clear or preset pin
+proc verilog_models::reset_line {timing type related output} {
+    set edges {
+        clear,positive_unate negedge
+        clear,negative_unate posedge
+        preset,positive_unate posedge
+        preset,negative_unate negedge
+    }
+    set sense [liberty_reader::attribute $timing timing_sense none]
+    if {![dict exists $edges $type,$sense]} {
+        error "verilog: $type arc from $related to $output has timing_sense $sense"
+    }
+    lassign [dict get {clear {cell_fall cell_rise 1'b0} preset {cell_rise cell_fall 1'b1}} $type] table other level
+    if {[llength [liberty_reader::children $timing $other]] > 0} {
+        error "verilog: $type arc from $related to $output has a $other table"
+    }
+
+    # Rise and fall both take the one table, because the sign-off holds every
+    # delay of a path to the tables of its pin pair.
+    set delay [format_delay [liberty_reader::middle_value [liberty_reader::only_child $timing $table]]]
+    return "    ([dict get $edges $type,$sense] $related => ($output : $level)) = ($delay, $delay);"
+}
+
+# Middle values of a constraint group, keyed by the edge of the constrained pin
+proc verilog_models::constraint_values {timing input} {
+    set values {}
+    foreach {table edge} {rise_constraint posedge fall_constraint negedge} {
+        if {[llength [liberty_reader::children $timing $table]] > 0} {
+            dict set values $edge [liberty_reader::middle_value [liberty_reader::only_child $timing $table]]
+        }
+    }
+    if {[dict size $values] == 0} {
+        error "verilog: [liberty_reader::attribute $timing timing_type] on $input has no constraint table"
+    }
+    return $values
+}
+
+# Timing checks of one input pin from its Liberty constraint groups
+proc verilog_models::check_lines {pin_group input} {
+    set groups {}
+    foreach timing [liberty_reader::children $pin_group timing] {
+        set related [liberty_reader::attribute $timing related_pin]
+        set type [liberty_reader::attribute $timing timing_type combinational]
+        if {$type ni {setup_rising hold_rising recovery_rising removal_rising min_pulse_width}} {
+            error "verilog: timing_type $type on input $input is not understood"
+        }
+        if {[dict exists $groups $related $type]} {
+            error "verilog: two $type groups on $input from $related"
+        }
+        dict set groups $related $type $timing
+    }
+
+    set lines {}
+    dict for {related types} $groups {
+        foreach {first second} {setup_rising hold_rising hold_rising setup_rising recovery_rising removal_rising removal_rising recovery_rising} {
+            if {[dict exists $types $first] && ![dict exists $types $second]} {
+                error "verilog: $input has $first from $related but no $second"
+            }
+        }
+
+        # Pulse widths
+        if {[dict exists $types min_pulse_width]} {
+            if {$related ne $input} {
+                error "verilog: min_pulse_width on $input is related to $related"
+            }
+            dict for {edge width} [constraint_values [dict get $types min_pulse_width] $input] {
+                lappend lines "    \$width($edge $input, [format_delay $width]);"
+            }
+        }
+
+        # Setup and hold
+        if {[dict exists $types setup_rising]} {
+            set setup [tcl::mathfunc::max {*}[dict values [constraint_values [dict get $types setup_rising] $input]]]
+            set hold [tcl::mathfunc::max {*}[dict values [constraint_values [dict get $types hold_rising] $input]]]
+            lappend lines "    \$setuphold(posedge $related, $input, [format_constraint $setup], [format_constraint $hold]);"
+        }
+
+        # Recovery and removal
+        if {[dict exists $types recovery_rising]} {
+            set recovery [constraint_values [dict get $types recovery_rising] $input]
+            set removal [constraint_values [dict get $types removal_rising] $input]
+            if {[lsort [dict keys $recovery]] ne [lsort [dict keys $removal]]} {
+                error "verilog: recovery_rising and removal_rising on $input constrain different edges"
+            }
+            dict for {edge value} $recovery {
+                lappend lines "    \$recrem($edge $input, posedge $related, [format_constraint $value], [format_constraint [dict get $removal $edge]]);"
+            }
+        }
     }
     return $lines
 }
@@ -155,6 +270,13 @@ proc verilog_models::model {library_group liberty_name cell {untimed 0}} {
         }
         foreach port $outputs {
             lappend specify {*}[specify_lines [liberty_reader::child $cell_group pin $port] $port]
+        }
+        set checks {}
+        foreach port $inputs {
+            lappend checks {*}[check_lines [liberty_reader::child $cell_group pin $port] $port]
+        }
+        if {[llength $checks] > 0} {
+            lappend specify "" {*}$checks
         }
     }
     if {[llength $specify] > 0} {

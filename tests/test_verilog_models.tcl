@@ -37,15 +37,28 @@ proc run_tool {args} {
     return $output
 }
 
-proc simulate {folder sources {compiler iverilog}} {
+proc simulate {folder sources {compiler iverilog} {flags -g2005}} {
     set program [file join $folder sim.vvp]
-    run_tool $compiler -g2005 -o $program {*}$sources
+    run_tool $compiler {*}$flags -o $program {*}$sources
     return [run_tool vvp -n $program]
 }
 
 set case_text [read_case liberty_xpt.lib]
 set case_path [file join $root tests cases liberty_xpt.lib]
 set case_library [liberty_reader::parse $case_text]
+set seq_text [read_case verilog_seq_sedfr.lib]
+set seq_library [liberty_reader::parse $seq_text]
+
+proc seq_model {{text ""}} {
+    if {$text eq ""} {
+        return [verilog_models::model $::seq_library seq.lib zx_sedfr_dice_1]
+    }
+    return [verilog_models::model [liberty_reader::parse $text] seq.lib zx_sedfr_dice_1]
+}
+
+proc specify_line {text pattern} {
+    regexp -inline -line "^ *$pattern.*;\$" $text
+}
 
 # MODEL TEXT
 test models-1 {a combinational arc keeps rise before fall} {
@@ -188,5 +201,89 @@ test models-21 {a compile error fails the run} -setup {
 } -cleanup {
     file delete -force $folder
 } -returnCodes error -match glob -result {iverilog failed: *}
+
+# FLIP-FLOP TIMING
+test models-22 {clock paths take the middle of cell_rise and cell_fall} {
+    set text [seq_model]
+    concat [specify_line $text {\(posedge CLK => \(Q :}] [specify_line $text {\(posedge CLK => \(Q_N :}]
+} {{    (posedge CLK => (Q : 1'bx)) = (0.3460, 0.5163);} {    (posedge CLK => (Q_N : 1'bx)) = (0.6225, 0.4325);}}
+
+test models-23 {clear and preset paths use their one table for both delays} {
+    set text [seq_model]
+    concat [specify_line $text {\(negedge RESET_B1 => \(Q :}] [specify_line $text {\(negedge RESET_B2 => \(Q_N :}]
+} {{    (negedge RESET_B1 => (Q : 1'b0)) = (0.2968, 0.2968);} {    (negedge RESET_B2 => (Q_N : 1'b1)) = (0.3868, 0.3868);}}
+
+test models-24 {setup takes the fall constraint when it is the greater} {
+    specify_line [seq_model] {\$setuphold\(posedge CLK, D,}
+} {{    $setuphold(posedge CLK, D, 0.6186, -0.3617);}}
+
+test models-25 {setup takes the rise constraint when it is the greater} {
+    specify_line [seq_model] {\$setuphold\(posedge CLK, EN,}
+} {{    $setuphold(posedge CLK, EN, 0.6684, -0.4105);}}
+
+test models-26 {a negative hold keeps its sign} {
+    set text [string map {{"-0.365625"} {"-0.0123"} {"-0.531641"} {"-0.0456"}} $seq_text]
+    regexp {\$setuphold\(posedge CLK, SI, [^,]*, ([^)]*)\);} [seq_model $text] -> hold
+    list $hold [expr {$hold < 0}]
+} {-0.0123 1}
+
+test models-27 {recovery, removal and pulse widths} {
+    lsearch -all -inline -regexp [split [seq_model] \n] {\$(recrem|width)\(}
+} {{    $width(posedge CLK, 0.4357);} {    $width(negedge CLK, 0.4628);} {    $recrem(posedge RESET_B1, posedge CLK, 0.1166, -0.0570);} {    $width(negedge RESET_B1, 0.2607);} {    $recrem(posedge RESET_B2, posedge CLK, 0.1166, -0.0570);} {    $width(negedge RESET_B2, 0.2607);}}
+
+test models-28 {a setup with no hold} -body {
+    set hold {timing \(\) \{\s*related_pin : "CLK" ;\s*timing_type : hold_rising ;[^\}]*\}[^\}]*\}\s*\}}
+    seq_model [regsub $hold $seq_text ""]
+} -returnCodes error -result {verilog: D has setup_rising from CLK but no hold_rising}
+
+test models-29 {a constraint table with no values} -body {
+    seq_model [string map {{values ("0.475") ;} {}} $seq_text]
+} -returnCodes error -result {liberty: no values in rise_constraint scalar}
+
+test models-30 {a constraint group with no table} -body {
+    seq_model [string map {{fall_constraint (scalar) { values ("0.260732") ; }} {}} $seq_text]
+} -returnCodes error -result {verilog: min_pulse_width on RESET_B1 has no constraint table}
+
+test models-31 {an unknown timing type on an input} -body {
+    seq_model [string map {recovery_rising recovery_falling} $seq_text]
+} -returnCodes error -result {verilog: timing_type recovery_falling on input RESET_B1 is not understood}
+
+test models-32 {an unknown timing type on an output} -body {
+    seq_model [string map {rising_edge falling_edge} $seq_text]
+} -returnCodes error -result {verilog: timing_type falling_edge from CLK to Q is not understood}
+
+test models-33 {a clear arc with no unate sense} -body {
+    seq_model [string map {positive_unate non_unate} $seq_text]
+} -returnCodes error -result {verilog: clear arc from RESET_B1 to Q has timing_sense non_unate}
+
+test models-34 {a garbled flip-flop Liberty writes nothing} -setup {
+    set folder [scratch_folder]
+} -body {
+    set liberty [file join $folder cut.lib]
+    write_text $liberty [string map {{timing_type : rising_edge} {timing_type rising_edge}} $seq_text]
+    set out [file join $folder out]
+    list [catch {verilog_models::main [list -lib $liberty -out $out zx_sedfr_dice_1]} message] $message [file exists $out]
+} -cleanup {
+    file delete -force $folder
+} -result {1 {liberty: expected ':' or '(' after timing_type} 0}
+
+test models-35 {a missing Liberty} -setup {
+    set folder [scratch_folder]
+} -body {
+    verilog_models::main [list -lib [file join $folder none.lib] -out $folder zx_sedfr_dice_1]
+} -cleanup {
+    file delete -force $folder
+} -returnCodes error -match glob -result {couldn't open *none.lib*}
+
+test models-36 {Icarus applies the flip-flop paths and parses its timing checks} -setup {
+    set folder [scratch_folder]
+} -body {
+    set model [file join $folder zx_sedfr_dice_1.v]
+    write_text $model [seq_model]
+    set output [simulate $folder [list $model [file join $root tests cases verilog_seq_tb.v]] iverilog {-g2012 -gspecify}]
+    lsearch -all -inline -regexp [split $output \n] {^(mismatch|finished)}
+} -cleanup {
+    file delete -force $folder
+} -result {{finished, 0 mismatches}}
 
 cleanupTests
