@@ -41,7 +41,7 @@ $(EXTRACTED) &: $(GDS) $(CELLS:%=cells/%.cdl) $(CONFIG)
 # LIBERTY
 lib: $(LIBS)
 
-build/lib/zexbar_%.lib: $(EXTRACTED) $(LEFS) spec/zexbar.limits.toml $(CONFIG) $(filter-out char/crosscheck.tcl,$(wildcard char/*.tcl sim/*.tcl))
+build/lib/zexbar_%.lib: $(EXTRACTED) $(LEFS) spec/zexbar.limits.toml $(CONFIG) $(filter-out char/crosscheck.tcl char/sequential_check.tcl,$(wildcard char/*.tcl sim/*.tcl))
 	@mkdir -p build/lib
 	tclsh char/characterise.tcl -corner $* -jobs $(JOBS) -out $@ $(CHAR_CELLS)
 
@@ -53,10 +53,12 @@ $(MODELS) &: build/lib/zexbar_typ_1p20V_25C.lib char/verilog_models.tcl char/lib
 	tclsh char/verilog_models.tcl -lib $< -out build/verilog $(CELLS) $(foreach cell,$(UNTIMED),-untimed $(cell))
 
 # CROSS-CHECK
-# A second simulation of the typical library at one point, with ngspice's own meas
-crosscheck: build/lib/zexbar_typ_1p20V_25C.lib build/extracted/zx_xpt_1.spice
+# Second simulations of the typical library, with ngspice's own meas
+crosscheck: build/lib/zexbar_typ_1p20V_25C.lib build/extracted/zx_xpt_1.spice build/extracted/zx_sedfr_dice_1.spice
 	tclsh char/crosscheck.tcl -lib build/lib/zexbar_typ_1p20V_25C.lib \
 		-netlist build/extracted/zx_xpt_1.spice -deck doc/characterisation_check.sp -run build/check
+	tclsh char/sequential_check.tcl -lib build/lib/zexbar_typ_1p20V_25C.lib \
+		-netlist build/extracted/zx_sedfr_dice_1.spice -deck doc/sequential_check.sp -run build/seqcheck
 
 # LEF
 lef: $(LEFS)

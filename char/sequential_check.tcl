@@ -1,0 +1,356 @@
+set root [file dirname [file dirname [file normalize [info script]]]]
+foreach file {sim/results.tcl sim/pool.tcl sim/deck.tcl char/liberty_reader.tcl} {
+    source [file join $root $file]
+}
+
+namespace eval sequential_check {
+
+    variable cell zx_sedfr_dice_1
+    variable library_name zexbar_typ_1p20V_25C
+    variable vdd 1.2
+
+    # SETUP SWEEP
+    # Band and push are the characteriser's criterion. The sweep's first passing
+    # step lies up to one step above the true limit and the bisection up to its
+    # resolution above, so the two may differ by a step plus the resolution.
+    variable band 0.1
+    variable push 1.1
+    variable step 5e-12
+    variable resolution 1e-12
+
+    # CLOCK TO Q
+    variable slew 0.08
+    variable load 0.01
+    variable delay_limit 0.03
+
+    proc usage {} {
+        return "usage: tclsh char/sequential_check.tcl -lib TYPICAL.lib -netlist zx_sedfr_dice_1.spice -deck DECK.sp -run FOLDER"
+    }
+
+    proc options {arguments} {
+        set options [dict create lib "" netlist "" deck "" run ""]
+        if {[llength $arguments] % 2} { error [usage] }
+        foreach {flag value} $arguments {
+            set key [string range $flag 1 end]
+            if {[string index $flag 0] ne "-" || ![dict exists $options $key]} { error [usage] }
+            dict set options $key $value
+        }
+        dict for {key value} $options {
+            if {$value eq ""} { error "-$key is required\n[usage]" }
+        }
+        return $options
+    }
+
+    proc read_file {path} {
+        if {![file readable $path]} { error "no file $path" }
+        set channel [open $path]
+        set text [read $channel]
+        close $channel
+        return $text
+    }
+
+    # DECK
+    # The committed deck includes the netlist relative to the run folder, so its
+    # one .include line is pointed at the netlist given
+    proc deck_text {text netlist} {
+        set lines [split $text \n]
+        set found [lsearch -all -regexp $lines {^\.include\s}]
+        if {[llength $found] != 1} {
+            error "the deck has [llength $found] .include lines, not one"
+        }
+        return [join [lreplace $lines $found $found ".include \"$netlist\""] \n]
+    }
+
+    # Runs of the sweep after the reference run, from the deck's own count
+    proc sweep_steps {text} {
+        set found [regexp -all -inline -line {^let steps = (\d+)\s*$} $text]
+        if {[llength $found] != 2} { error "the deck does not give its step count once as 'let steps = N'" }
+        set steps [lindex $found 1]
+        if {$steps < 2} { error "a sweep of $steps steps cannot bracket a limit" }
+        return $steps
+    }
+
+    # Values that every run prints. A last crossing is printed only for an
+    # output that ends inside its band, and is asked for by the sweep itself.
+    proc expected_names {steps} {
+        set names {}
+        for {set k 0} {$k <= $steps} {incr k} {
+            lappend names setup_$k clock_$k q_end_$k q_n_end_$k
+        }
+        foreach edge {rise fall} {
+            foreach pin {clk q} {
+                lappend names ${pin}_time0_$edge ${pin}_value0_$edge ${pin}_time1_$edge ${pin}_value1_$edge
+            }
+        }
+        return $names
+    }
+
+    proc value {values name} {
+        if {![dict exists $values $name]} { error "the deck gave no $name" }
+        set value [dict get $values $name]
+        if {![string is double -strict $value]} { error "$name is '$value', not a number" }
+        return $value
+    }
+
+    # LIBERTY
+    proc library {text} {
+        variable library_name
+        variable vdd
+        set library [liberty_reader::parse $text]
+        if {[dict get $library name] ne $library_name} {
+            error "the library is [dict get $library name], not $library_name"
+        }
+        if {[liberty_reader::attribute $library time_unit] ne "1ns"} {
+            error "the library's time unit is not 1ns"
+        }
+        if {[string map {" " ""} [liberty_reader::attribute $library capacitive_load_unit]] ne "1pf"} {
+            error "the library's capacitance unit is not 1 pF"
+        }
+        if {[liberty_reader::attribute $library nom_voltage] != $vdd} {
+            error "the library's supply is not $vdd V"
+        }
+        return $library
+    }
+
+    # The timing group of a pin with the related pin and type given
+    proc timing {library pin related type} {
+        variable cell
+        set group [liberty_reader::child [liberty_reader::child $library cell $cell] pin $pin]
+        foreach timing [liberty_reader::children $group timing] {
+            if {[string trim [liberty_reader::attribute $timing related_pin] \"] ne $related} continue
+            if {[liberty_reader::attribute $timing timing_type none] ne $type} continue
+            return $timing
+        }
+        error "pin $pin of $cell has no $type arc from $related"
+    }
+
+    proc position {table index value} {
+        set text [liberty_reader::attribute $table $index]
+        set entries [lmap entry [split [lindex $text 0] ,] {string trim $entry}]
+        foreach entry $entries position [lsearch -all $entries *] {
+            if {[string is double -strict $entry] && abs($entry - $value) <= 1e-9 * abs($value)} {
+                return $position
+            }
+        }
+        error "[dict get $table type] has no $value in $index"
+    }
+
+    # Setup of D rising, in seconds
+    proc liberty_setup {library} {
+        set table [liberty_reader::only_child [timing $library D CLK setup_rising] rise_constraint]
+        set rows [liberty_reader::table_values $table]
+        if {[llength $rows] != 1 || [llength [lindex $rows 0]] != 1} {
+            error "the setup of D rising is not a scalar"
+        }
+        return [expr {[lindex $rows 0 0] * 1e-9}]
+    }
+
+    # Clock to Q for a rising or falling Q at the grid point, in seconds
+    proc liberty_delay {library edge} {
+        variable slew
+        variable load
+        set table [liberty_reader::only_child [timing $library Q CLK rising_edge] cell_$edge]
+        set rows [liberty_reader::table_values $table]
+        set value [lindex $rows [position $table index_1 $slew] [position $table index_2 $load]]
+        if {$value eq ""} { error "cell_$edge of Q is shorter than its index" }
+        return [expr {$value * 1e-9}]
+    }
+
+    # SWEEP
+    # Whether a run captures within the push of the reference's settling. Q
+    # rises and Q_N falls, and each must end inside its band having last
+    # crossed into it by then.
+    proc verdict {values k references} {
+        variable band
+        variable push
+        variable vdd
+        set clock [value $values clock_$k]
+        set width [expr {$band * $vdd}]
+        set passed 1
+        foreach output {q q_n} level [list $vdd 0.0] {
+            if {abs([value $values ${output}_end_$k] - $level) > $width} {
+                set passed 0
+                continue
+            }
+            set settle [expr {[value $values ${output}_settle_$k] - $clock}]
+            if {$settle > $push * [dict get $references $output]} { set passed 0 }
+        }
+        return $passed
+    }
+
+    # Settling times of the reference run, which must capture
+    proc references {values} {
+        variable band
+        variable vdd
+        set result {}
+        foreach output {q q_n} level [list $vdd 0.0] {
+            if {abs([value $values ${output}_end_0] - $level) > $band * $vdd} {
+                error "the reference run leaves $output at [value $values ${output}_end_0] V"
+            }
+            set settle [expr {[value $values ${output}_settle_0] - [value $values clock_0]}]
+            if {$settle <= 0} { error "$output of the reference run settles before the clock" }
+            dict set result $output $settle
+        }
+        return $result
+    }
+
+    # The least passing setup above every failing one, with the verdicts by setup
+    proc sweep {values steps} {
+        variable step
+        set references [references $values]
+        set runs {}
+        for {set k 1} {$k <= $steps} {incr k} {
+            set setup [value $values setup_$k]
+            if {$setup >= [value $values setup_0]} {
+                error "step $k has no less setup than the reference run"
+            }
+            lappend runs [list $setup [verdict $values $k $references]]
+        }
+        set runs [lsort -real -index 0 $runs]
+        foreach earlier [lrange $runs 0 end-1] later [lrange $runs 1 end] {
+            if {abs([lindex $later 0] - [lindex $earlier 0] - $step) > 1e-14} {
+                error "the sweep steps from [lindex $earlier 0] s to [lindex $later 0] s, not by $step s"
+            }
+        }
+        set failing [lsearch -all -index 1 $runs 0]
+        set passing [lsearch -all -index 1 $runs 1]
+        if {[llength $passing] == 0} { error "no step of the sweep passes" }
+        if {[llength $failing] == 0} { error "no step of the sweep fails" }
+        set last [lindex $failing end]
+        if {$last == [llength $runs] - 1} { error "the longest setup of the sweep fails" }
+        return [dict create setup [lindex $runs $last+1 0] failing [lindex $runs $last 0] \
+            references $references runs $runs]
+    }
+
+    # CLOCK TO Q
+    # Time at which the straight line through two samples reaches 'level'. The
+    # samples must straddle it in the direction given.
+    proc crossing {time0 value0 time1 value1 level direction} {
+        foreach number [list $time0 $value0 $time1 $value1] {
+            if {![string is double -strict $number]} { error "sample '$number' is not a number" }
+        }
+        if {$time1 <= $time0} { error "samples at $time0 s and $time1 s are not in order" }
+        if {$direction eq "rise"} {
+            set straddles [expr {$value0 < $level && $value1 >= $level}]
+        } else {
+            set straddles [expr {$value0 > $level && $value1 <= $level}]
+        }
+        if {!$straddles} {
+            error "samples of $value0 V and $value1 V do not $direction through $level V"
+        }
+        return [expr {$time0 + ($level - $value0) / ($value1 - $value0) * ($time1 - $time0)}]
+    }
+
+    proc hand_delay {values edge} {
+        variable vdd
+        set level [expr {0.5 * $vdd}]
+        set times {}
+        foreach pin {clk q} direction [list rise $edge] {
+            set samples [lmap name {time0 value0 time1 value1} {value $values ${pin}_${name}_$edge}]
+            dict set times $pin [crossing {*}$samples $level $direction]
+        }
+        return [expr {[dict get $times q] - [dict get $times clk]}]
+    }
+
+    # COMPARISON
+    # Second figures: the sweep's first passing setup and the two hand delays
+    proc second_figures {values steps} {
+        set result [sweep $values $steps]
+        foreach edge {rise fall} {
+            dict set result $edge [hand_delay $values $edge]
+        }
+        return $result
+    }
+
+    # Returns the report lines and the count of misses
+    proc compare {library second} {
+        variable step
+        variable resolution
+        variable delay_limit
+        set lines {}
+        set misses 0
+
+        set liberty [liberty_setup $library]
+        set sweep [dict get $second setup]
+        set difference [expr {$liberty - $sweep}]
+        set limit [expr {$step + $resolution}]
+        set verdict ok
+        if {abs($difference) > $limit + 1e-15} {
+            set verdict MISS
+            incr misses
+        }
+        lappend lines [format "%-14s liberty %8.2f ps  sweep %8.2f ps  %+7.2f ps (limit %g ps)  %s" \
+            setup_d_rise [expr {$liberty * 1e12}] [expr {$sweep * 1e12}] [expr {$difference * 1e12}] \
+            [expr {$limit * 1e12}] $verdict]
+
+        foreach edge {rise fall} {
+            set liberty [liberty_delay $library $edge]
+            set hand [dict get $second $edge]
+            if {$hand <= 0} { error "the hand delay of Q $edge is not above zero" }
+            set difference [expr {($liberty - $hand) / $hand}]
+            set verdict ok
+            if {abs($difference) > $delay_limit} {
+                set verdict MISS
+                incr misses
+            }
+            lappend lines [format "%-14s liberty %8.2f ps  hand  %8.2f ps  %+7.2f %%  (limit %g %%)  %s" \
+                clk_q_$edge [expr {$liberty * 1e12}] [expr {$hand * 1e12}] [expr {100 * $difference}] \
+                [expr {100 * $delay_limit}] $verdict]
+        }
+        return [list $lines $misses]
+    }
+
+    # The reference settling and the two steps either side of the limit
+    proc sweep_lines {second} {
+        variable push
+        set lines {}
+        dict for {output settle} [dict get $second references] {
+            lappend lines [format "reference      %-3s settles %7.2f ps after the clock, limit %7.2f ps" \
+                $output [expr {$settle * 1e12}] [expr {$push * $settle * 1e12}]]
+        }
+        lappend lines [format "sweep          last failing step %.0f ps, first passing step %.0f ps, of %d steps" \
+            [expr {[dict get $second failing] * 1e12}] [expr {[dict get $second setup] * 1e12}] \
+            [llength [dict get $second runs]]]
+        return $lines
+    }
+
+    proc main {arguments} {
+        variable cell
+        set options [options $arguments]
+        set library [library [read_file [dict get $options lib]]]
+        set netlist [file normalize [dict get $options netlist]]
+        if {![file readable $netlist]} { error "no netlist $netlist" }
+        set deck [read_file [dict get $options deck]]
+        set steps [sweep_steps $deck]
+        set text [deck_text $deck $netlist]
+
+        # Read every Liberty figure first, so that a missing arc fails before the runs
+        liberty_setup $library
+        foreach edge {rise fall} { liberty_delay $library $edge }
+
+        # The kit's .spiceinit finds its models through PDK
+        set ::env(PDK) ihp-sg13g2
+        set run [file normalize [dict get $options run]]
+        file delete -force $run
+        set job [dict create name seqcheck deck $text expect [expected_names $steps]]
+        set results [pool::run $run [list $job] 1 [deck::spiceinit [dict create kit ihp-sg13g2]]]
+        set second [second_figures [dict get $results seqcheck values] $steps]
+
+        lassign [compare $library $second] lines misses
+        puts [join [concat [sweep_lines $second] $lines] \n]
+        if {$misses > 0} {
+            puts "sequential_check: $misses of [llength $lines] figures of $cell outside their limits"
+            return 1
+        }
+        puts "sequential_check: [llength $lines] figures of $cell within their limits"
+        return 0
+    }
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[catch {sequential_check::main $argv} status]} {
+        puts stderr "sequential_check: $status"
+        exit 1
+    }
+    exit $status
+}
