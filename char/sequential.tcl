@@ -24,9 +24,9 @@ namespace eval sequential {
     variable settle 1e-9
 
     # Most states sampled for each leakage condition and for each pin's own energy
-    variable leakage_states 6
+    variable leakage_samples 6
     variable leakage_time 2e-9
-    variable quiet_states 1
+    variable quiet_samples 1
 
     # Change of standing supply power (W) past which a run's energy is not taken
     variable standing_change 1e-6
@@ -314,7 +314,7 @@ namespace eval sequential {
                     set states [quiet_states $description $pin $level $when]
                     if {[llength $states] == 0} { error "$cell: no quiet state turns $pin over under '$when'" }
                     set index 0
-                    foreach state [spread $states $sequential::quiet_states] {
+                    foreach state [spread $states $sequential::quiet_samples] {
                         lassign $state start q
                         set name "$cell.pin.$pin.$condition.$level.$index"
                         set prefix [plan::prefix $name]
@@ -356,7 +356,7 @@ namespace eval sequential {
                 }
             }
             if {[llength $matched] == 0} { error "$cell: leakage condition '$when' matches no state" }
-            foreach state [spread $matched $sequential::leakage_states] {
+            foreach state [spread $matched $sequential::leakage_samples] {
                 lappend states $state
                 lappend owners $when
             }
@@ -572,7 +572,6 @@ namespace eval sequential {
         set clock [clock $description]
         set copies [logic::copies $description]
         set tables {}
-        set events {}
         set pins {}
         set found {}
         set leakage {}

@@ -77,6 +77,10 @@ Cells
    * - zx_tap_1
      - supplies only
      - none; area, two pg_pins and leakage
+   * - zx_sedfr_dice_1
+     - scan flip-flop, next state SE ? SI : (EN ? D : Q) on the rising edge of CLK, cleared by
+       both reset pins low
+     - CLK to Q and Q_N, clear from each reset pin, constraints of every input (below)
 
 The sense amplifier's line is covered in doc/zx_tia_1.rst. Its capacitance comes from the
 states with EN low, and its leakage includes the static current of an enabled amplifier.
@@ -89,6 +93,54 @@ EN and EN_B each carry the full energy of the pair switching, because signoff's 
 check judges each pin against the supplies. A power tool that sees both pins toggle adds the
 two figures and so reports twice the pair's energy. For one switching of the pair, take the
 figure of one pin, or halve the tool's sum for the two enable pins.
+
+Flip-flops
+----------
+
+A flip-flop's description in char/cells.tcl adds its ``ff`` function (clock, next state and
+clear), the storage nodes of its two latches, the side states of its races and pulses, and the
+conditions under which each pin's own energy is taken. Pins listed as ``together`` (RESET_B1
+and RESET_B2) always switch together and carry the same figures. Every run starts from a state
+set by ``.ic`` on the eight storage nodes: the slave holds the stored value, and the master
+holds it too with the clock high, or the value that the next rising edge passes on with the
+clock low.
+
+- The CLK to Q and Q_N tables come from a capture of 1 and a capture of 0, and the clear
+  tables from both reset pins falling with the clock low and with it high, the slower taken at
+  each point. Both outputs carry the table's load. The table run lasts 1 ns longer than a
+  combinational one, for the clock-to-output delay itself.
+- Setup, hold, recovery, removal and the shortest pulses are scalar. Each is searched by
+  bisection to 1 ps between a failing and a passing end (setup and recovery from -0.4 ns to
+  1.6 ns, hold and removal from -1.6 ns to 0.4 ns, pulses from 20 ps to 2 ns). Both edges of a
+  constraint have a 50 ps slew, the slew of signoff's own constraint runs, and the outputs
+  carry 1 fF. ngspice stays open for the whole search (char/constraint.tcl), and the sources of
+  the moving pins are altered between runs, so the models load once per constraint.
+- A value passes when every output that switches stays within 10 % of the supply of its new
+  rail from the reference edge plus 1.1 times the settling time it had at the passing end, to
+  the end of the run. The reference edge is the rising clock edge, or for a reset pulse the
+  reset's falling edge. An output that must keep its level passes when it stays within 10 %
+  from the first edge on. A limit found this way lies where the output settles 10 % later than
+  with time to spare, so signoff's run 30 % short of it is disturbed.
+- Each constraint is the greatest over the side states of its pin. SE and EN are searched with
+  the hold path and the scan or data path apart and with either value at stake, so SE has four
+  side states for each edge and EN two.
+- A pin's own energy and capacitance come from quiet runs, in which the pin turns over and no
+  output moves, one state for each ``when`` condition and edge. CLK and the reset pins are
+  taken at the five slews, the other pins at 80 ps as a scalar. An output's energy from CLK or
+  from the resets is the event's, less the quiet energy of the same pin edge at the same slew,
+  shared between Q and Q_N. A power tool that adds the clock pin's energy to both outputs'
+  thus counts the event once.
+- Leakage is the supply power at the end of a 2 ns quiet transient from each state, since an
+  operating point with the latches guided by ``.nodeset`` can settle at the wrong value. Each
+  instance reports its stored value, and a state that lost it stops the characteriser. Up to
+  six states are taken for each ``when`` condition.
+- A run whose standing supply current changes by more than 1 uW between its start and its end
+  has started or stopped a fight between drivers, and its energy is not the edge's. A quiet
+  run of that kind stops the characteriser, and a table run of that kind gives no energy.
+
+The figures of zx_sedfr_dice_1 are in doc/zx_sedfr_dice_1.rst. With both resets low and the
+clock low, a master that would take a 1 fights the reset pull-ups, so the cell's leakage has
+a condition for that state, and the energy conditions of the data pins hold both resets high.
 
 Cross-check
 -----------
@@ -210,6 +262,129 @@ factor of 2 in the Liberty value would stand out. A makes no difference with the
 
 signoff's arcs check agrees with the same library within 2.2 % on every arc that it sampled
 at both corners.
+
+Cross-check of the flip-flop
+----------------------------
+
+A second check covers zx_sedfr_dice_1 at the typical corner. The deck doc/sequential_check.sp
+runs on the extracted netlist with ngspice's default integration and tolerances, and
+char/sequential_check.tcl compares what it prints with three figures of the typical library. The
+script uses none of the characteriser's bisection, crossing or waveform code, and ``make
+crosscheck`` runs it after the crosspoint's check. The figures below are from this run on build/lib/zexbar_typ_1p20V_25C.lib, which took about 50 s with one ngspice
+process on one thread (51 setup runs and two clock-to-Q runs)::
+
+   tclsh char/sequential_check.tcl -lib build/lib/zexbar_typ_1p20V_25C.lib \
+       -netlist build/extracted/zx_sedfr_dice_1.spice -deck doc/sequential_check.sp -run build/seqcheck
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - Liberty
+     - second figure
+     - difference
+     - limit
+   * - D ``setup_rising`` ``rise_constraint``
+     - 475.00 ps
+     - 480 ps, first passing step of the sweep
+     - -5.0 ps
+     - 6 ps
+   * - CLK to Q ``cell_rise`` at 80 ps and 10 fF
+     - 346.04 ps
+     - 346.98 ps, from the printed samples
+     - -0.27 %
+     - 3 %
+   * - CLK to Q ``cell_fall`` at 80 ps and 10 fF
+     - 516.31 ps
+     - 520.33 ps, from the printed samples
+     - -0.77 %
+     - 3 %
+
+The script fails on a row past its limit, on a missing or unreadable value, on a sweep in which
+no step passes or no step fails, and on a library without the cell or one of the arcs.
+
+Setup sweep
+~~~~~~~~~~~
+
+The sweep uses the characteriser's race for D rising. SE and SI are low, EN and both reset pins
+are high, Q is stored 0 by ``.ic`` on the slave and master nodes, and Q and Q_N each carry 1 fF.
+D and CLK both have 50 ps edges. The criterion is also the characteriser's, but it is worked out
+from ngspice's ``meas``:
+
+- A reference run with 1.6 ns of setup gives each output's settling time, from CLK's 50 %
+  crossing to the output's last crossing into its band (Q rising through 1.08 V, Q_N falling
+  through 0.12 V).
+- A step passes when both outputs end inside their bands and last crossed into them no later
+  than 1.1 times the reference settling time after the clock.
+
+.. list-table::
+   :header-rows: 1
+
+   * - output
+     - reference settling
+     - latest allowed
+     - at 475 ps of setup
+     - at 480 ps of setup
+   * - Q
+     - 307.89 ps
+     - 338.68 ps
+     - 339.99 ps
+     - 335.91 ps
+   * - Q_N
+     - 405.58 ps
+     - 446.14 ps
+     - 422.97 ps
+     - 420.45 ps
+
+The steps run from 350 ps to 595 ps by 5 ps. Q stays low up to 395 ps, settles too late from
+400 ps to 475 ps and is in time from 480 ps on, so the sweep puts the setup at 480 ps. The first
+passing step can lie up to one step above the sweep's own limit and the characteriser's value up
+to its 1 ps resolution above its own, which gives the 6 ps limit. A factor of 2 would be over
+200 ps off, and the setup of D falling (618.56 ps) in place of the rising one would be 139 ps off.
+
+Clock to Q
+~~~~~~~~~~
+
+Q and Q_N each carry 10 fF and CLK rises in 133.3 ps (80 ps from 20 % to 80 %). The first run
+captures 1 with D 1.75 ns ahead of the clock at 2 ns. The second captures 1 the same way, then
+D falls and CLK falls and rises again, so that the edge at 4 ns captures 0 with D 1.66 ns ahead.
+The state before each measured edge is therefore reached by clocking the cell, where the
+characteriser sets it by ``.ic``. The run's maximum step is 1 ps, and the deck prints the samples
+of CLK and Q on either side of 0.6 V. Each crossing is worked out by linear interpolation between
+the two printed samples, t = t0 + (t1 - t0) (0.6 V - v0) / (v1 - v0). For Q rising:
+
+.. list-table::
+   :header-rows: 1
+
+   * - signal
+     - t0, v0
+     - t1, v1
+     - crossing
+   * - CLK
+     - 1999.83 ps, 0.598497 V
+     - 2000.83 ps, 0.607497 V
+     - 1999.83 ps + 1.00 ps x 0.001503 / 0.009000 = 1999.997 ps
+   * - Q
+     - 2346.17 ps, 0.592707 V
+     - 2347.17 ps, 0.601762 V
+     - 2346.17 ps + 1.00 ps x 0.007293 / 0.009055 = 2346.975 ps
+
+The delay is 2346.975 ps - 1999.997 ps = 346.98 ps. For Q falling, the samples 0.601262 V at
+4520.17 ps and 0.593111 V at 4521.17 ps give 4520.325 ps against CLK's 3999.997 ps, a delay of
+520.33 ps. ngspice prints the sample times to 0.01 ps, which is why CLK's crossings are not
+exactly at 2 ns and 4 ns. Both interpolated delays are longer than the Liberty's, by 0.94 ps and
+4.02 ps. Q falls about 170 ps later than it rises, so a library with the two tables exchanged
+would be 49 % and 33 % off.
+
+What is not compared
+~~~~~~~~~~~~~~~~~~~~
+
+- The setup of D falling, every hold figure, and the constraints of SI, SE, EN and the reset pins
+  (recovery, removal and minimum pulse width).
+- Other table points, the transition tables, the arcs of Q_N and the clear arcs from the reset
+  pins.
+- Energies, pin capacitances and leakage.
+- The slow corner.
 
 Run times
 ---------

@@ -317,3 +317,71 @@ doc/zx_sedfr_dice_1_reset.sp runs the extracted cell at the slow corner (``mos_s
      - 0.000
 
 The values are from one run of the deck on the extracted netlist of ``make extract``. Readings below 1 mV are given as 0.000. The last row is a miss: a 200 ps pulse on both pins leaves a stored 1 in place with the clock low, because the slave ring has not flipped when the pins rise. A 300 ps pulse clears it (one run of a copy of the deck with that width).
+
+Timing and power
+----------------
+
+The characteriser writes the cell's Liberty at both corners from the extracted netlist (see doc/characterisation.rst for the definitions). The figures below are read from lib/zexbar_typ_1p20V_25C.lib and lib/zexbar_slow_1p08V_125C.lib as written by ``make lib``. Delays are at the table point of 80 ps input slew and 10 fF on each output, and the constraints are scalar, taken with 50 ps edges and 1 fF.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - typ_1p20V_25C
+     - slow_1p08V_125C
+   * - CLK to Q, Q rising
+     - 346 ps
+     - 564 ps
+   * - CLK to Q, Q falling
+     - 516 ps
+     - 783 ps
+   * - CLK to Q_N, Q_N rising
+     - 623 ps
+     - 975 ps
+   * - CLK to Q_N, Q_N falling
+     - 433 ps
+     - 712 ps
+   * - RESET_B1 and RESET_B2 to Q (clear)
+     - 297 ps
+     - 456 ps
+   * - RESET_B1 and RESET_B2 to Q_N (preset)
+     - 387 ps
+     - 611 ps
+   * - setup of D, rising and falling
+     - 475 ps, 619 ps
+     - 803 ps, 1015 ps
+   * - hold of D, rising and falling
+     - -362 ps, -536 ps
+     - -466 ps, -857 ps
+   * - setup of SE, the longest of its side states
+     - 677 ps
+     - 1102 ps
+   * - setup of EN, the longest of its side states
+     - 668 ps
+     - 1088 ps
+   * - recovery and removal of RESET_B1 and RESET_B2
+     - 117 ps, -57 ps
+     - 242 ps, -138 ps
+   * - shortest CLK pulse, high and low
+     - 436 ps, 463 ps
+     - 691 ps, 740 ps
+   * - shortest low pulse on both reset pins
+     - 261 ps
+     - 399 ps
+   * - pin capacitance of CLK, D, SI
+     - 7.8 fF, 33.1 fF, 33.1 fF
+     - 7.7 fF, 33.2 fF, 33.2 fF
+   * - pin capacitance of SE, EN, each RESET_B
+     - 8.3 fF, 6.3 fF, 2.5 fF
+     - 8.1 fF, 6.2 fF, 2.4 fF
+   * - leakage, holding 0 and holding 1
+     - 1.0 nW, 1.2 nW
+     - 5.4 nW, 7.5 nW
+
+Q falls well after Q rises, because a 0 is written by pulling s2 high through the two pMOS in series of each clocked write against the 0.20 um keepers. The balanced write of the latch is a later change and is not part of these figures. The hold times are negative because a data change takes longer through the pass gates of the two multiplexer stages to the write stacks than the clock takes to shut the clocked writes, so a change that starts shortly before the edge arrives too late to be written.
+
+D and SI reach the multiplexers through the pass gates of the shared pre-multiplexer, so their source charges the data net, both multiplexer outputs and, with the clock low, the master as it flips. Their capacitance is the greatest over the quiet states, 33 fF, against 1.6 fF where the pin is not selected. A driver of D or SI must be sized for that load.
+
+While both reset pins are low with the clock low, a master that would take a 1 (SE and SI high, or SE low with EN and D high) fights the reset pull-ups on m0 and m2, and the cell then draws 359 uW at the typical corner and 176 uW at the slow corner. The Liberty gives that state a leakage condition of its own. The cell leaks about 1 nW in every other state. The block must hold the data inputs low, or the scan clock high, while the resets are asserted, and the latch change that balances the write is the place to remove the fight.
+
+The Verilog model's specify block takes its path delays from the middle of the typical tables, and its ``$setuphold`` limits from the greater of the rise and fall constraint of each pin. ``$recrem`` and ``$width`` are written as well. Icarus parses these timing checks but does not act on them.
