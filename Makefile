@@ -41,7 +41,7 @@ $(EXTRACTED) &: $(GDS) $(CELLS:%=cells/%.cdl) $(CONFIG)
 # LIBERTY
 lib: $(LIBS)
 
-build/lib/zexbar_%.lib: $(EXTRACTED) $(LEFS) spec/zexbar.limits.toml $(CONFIG) $(filter-out char/crosscheck.tcl char/sequential_check.tcl,$(wildcard char/*.tcl sim/*.tcl))
+build/lib/zexbar_%.lib: $(EXTRACTED) $(LEFS) spec/zexbar.limits.toml $(CONFIG) $(filter-out char/crosscheck.tcl char/sequential_check.tcl char/check.tcl,$(wildcard char/*.tcl sim/*.tcl))
 	@mkdir -p build/lib
 	tclsh char/characterise.tcl -corner $* -jobs $(JOBS) -out $@ $(CHAR_CELLS)
 

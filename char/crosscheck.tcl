@@ -1,5 +1,5 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
-foreach file {sim/results.tcl sim/pool.tcl sim/deck.tcl char/liberty_reader.tcl} {
+foreach file {sim/results.tcl sim/pool.tcl sim/deck.tcl char/liberty_reader.tcl char/check.tcl} {
     source [file join $root $file]
 }
 
@@ -55,37 +55,16 @@ namespace eval crosscheck {
     }
 
     proc options {arguments} {
-        set options [dict create lib "" netlist "" deck "" run ""]
-        if {[llength $arguments] % 2} { error [usage] }
-        foreach {flag value} $arguments {
-            set key [string range $flag 1 end]
-            if {[string index $flag 0] ne "-" || ![dict exists $options $key]} { error [usage] }
-            dict set options $key $value
-        }
-        dict for {key value} $options {
-            if {$value eq ""} { error "-$key is required\n[usage]" }
-        }
-        return $options
+        return [check::options [usage] $arguments]
     }
 
     proc read_file {path} {
-        if {![file readable $path]} { error "no file $path" }
-        set channel [open $path]
-        set text [read $channel]
-        close $channel
-        return $text
+        return [check::read_file $path]
     }
 
     # DECK
-    # The committed deck includes the netlist from build/check, so its one
-    # .include line is pointed at the netlist given
     proc deck_text {text netlist} {
-        set lines [split $text \n]
-        set found [lsearch -all -regexp $lines {^\.include\s}]
-        if {[llength $found] != 1} {
-            error "the deck has [llength $found] .include lines, not one"
-        }
-        return [join [lreplace $lines $found $found ".include \"$netlist\""] \n]
+        return [check::deck_text $text $netlist]
     }
 
     proc expected_names {} {
@@ -102,20 +81,7 @@ namespace eval crosscheck {
     proc library {text} {
         variable library_name
         variable vdd
-        set library [liberty_reader::parse $text]
-        if {[dict get $library name] ne $library_name} {
-            error "the library is [dict get $library name], not $library_name"
-        }
-        if {[liberty_reader::attribute $library time_unit] ne "1ns"} {
-            error "the library's time unit is not 1ns"
-        }
-        if {[string map {" " ""} [liberty_reader::attribute $library capacitive_load_unit]] ne "1pf"} {
-            error "the library's capacitance unit is not 1 pF"
-        }
-        if {[liberty_reader::attribute $library nom_voltage] != $vdd} {
-            error "the library's supply is not $vdd V"
-        }
-        return $library
+        return [check::library $text $library_name $vdd]
     }
 
     proc position {table index value} {
