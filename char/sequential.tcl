@@ -553,6 +553,27 @@ namespace eval sequential {
         return $result
     }
 
+    # Leakage (pW) of each sampled state by condition. A state whose first
+    # output ended at the wrong level has lost what it stored.
+    proc leakage_figures {reader values description vdd} {
+        set first [lindex [dict keys [dict get $description outputs]] 0]
+        set result {}
+        set index 0
+        foreach state [dict get $reader states] when [dict get $reader owners] {
+            foreach name [list leakage$index stored$index] {
+                if {![dict exists $values $name]} { error "the leakage run gave no $name" }
+            }
+            set expected [dict get [shown $description {*}$state] $first]
+            set stored [expr {[dict get $values stored$index] > $vdd / 2}]
+            if {$stored != $expected} {
+                error "leakage state $index lost its stored value"
+            }
+            dict lappend result $when [expr {[dict get $values leakage$index] * 1e12}]
+            incr index
+        }
+        return $result
+    }
+
     # The greatest value of each constraint over its side states
     proc worst_constraints {found} {
         set result {}
@@ -597,16 +618,7 @@ namespace eval sequential {
                         [dict get $values value]
                 }
                 leakage {
-                    set index 0
-                    foreach state [dict get $reader states] when [dict get $reader owners] {
-                        set expected [dict get [shown $description {*}$state] [lindex [dict keys [dict get $description outputs]] 0]]
-                        set stored [expr {[dict get $values stored$index] > $vdd / 2}]
-                        if {$stored != $expected} {
-                            error "$cell: leakage state $index lost its stored value in the operating point"
-                        }
-                        dict lappend leakage $when [expr {[dict get $values leakage$index] * 1e12}]
-                        incr index
-                    }
+                    set leakage [leakage_figures $reader $values $description $vdd]
                 }
             }
         }

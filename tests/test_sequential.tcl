@@ -109,6 +109,24 @@ test sequential-expand-short {own energy that does not fit the table} -body {
     sequential::expand {1 2 3} 4
 } -returnCodes error -result {own energy has 3 slews for a table of 4 points}
 
+# LEAKAGE
+set leakage_reader [dict create states {{{CLK 0 D 0 SE 0 RESET_B 1} 0} {{CLK 0 D 1 SE 0 RESET_B 1} 1}} \
+    owners {"RESET_B & !Q" "RESET_B & Q"}]
+
+test sequential-leakage {each state's power under its condition} {
+    lmap value [sequential::leakage_figures $leakage_reader {leakage0 1e-9 stored0 0.001 leakage1 2e-9 stored1 1.199} $flop 1.2] {
+        if {[string is double -strict $value]} { format %.0f $value } else { set value }
+    }
+} {{RESET_B & !Q} 1000 {RESET_B & Q} 2000}
+
+test sequential-leakage-lost {a state that settled at the other value} -body {
+    sequential::leakage_figures $leakage_reader {leakage0 1e-9 stored0 0.001 leakage1 2e-9 stored1 0.4} $flop 1.2
+} -returnCodes error -result {leakage state 1 lost its stored value}
+
+test sequential-leakage-missing {a state with no power printed} -body {
+    sequential::leakage_figures $leakage_reader {leakage0 1e-9 stored0 0.001 stored1 1.199} $flop 1.2
+} -returnCodes error -result {the leakage run gave no leakage1}
+
 # STANDING CURRENT
 test sequential-steady-inside {a run that ends drawing just under the limit more} {
     sequential::steady [dict create i(vvdd) [list -1e-9 -5e-9 [expr {-1e-9 - 0.99e-6 / 1.2}]]] 1.2
