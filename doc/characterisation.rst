@@ -389,22 +389,31 @@ What is not compared
 Run times
 ---------
 
-The two central cells at both corners, 20 ngspice runs per corner, on this machine:
+The four cells at both corners, 98 ngspice runs per corner, from one run of ``bash .ci/run`` on
+a clean clone pinned to two cores of this machine (``taskset -c 0,1``, two workers):
 
 .. list-table::
    :header-rows: 1
 
-   * - workers
+   * - step
      - typical
      - slow
      - both corners
-   * - 2
-     - 8.4 s
-     - 9.1 s
-     - 17.5 s
-   * - 3
-     - 6.9 s
-     - 6.7 s
-     - 13.6 s
+   * - ``make lib``
+     - 302 s
+     - 291 s
+     - 598 s
+   * - ``make crosscheck``
+     -
+     -
+     - 52 s
 
-About 1.5 s of each corner is the Tcl reading of the waveforms, which runs after the pool.
+The flip-flop takes nearly all of it. In an eight-worker run of the typical corner, the 40
+constraint searches took about 70 % of the CPU time, at 13 runs each, the four table runs about
+16 % and the quiet pin runs about 5 %. This is over the 8 minutes that the plan gives the characterisation on two
+cores.
+
+A search with signoff's coarser time-step tolerance (trtol 0.5 in place of 0.15) ran about
+40 % faster on its own, but it moved the setup of D rising from 475.0 ps to 473.0 ps, and the
+flip-flop cross-check then failed with a difference of 6.95 ps against its 6 ps limit. The
+searches therefore keep the tolerance of every other run.
