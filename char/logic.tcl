@@ -140,6 +140,7 @@ namespace eval logic {
     }
 
     # Every legal input vector, followers set to the complement of their leaders
+    # and copies to their leaders' value
     proc vectors {description} {
         set followers [followers $description]
         set copies [copies $description]

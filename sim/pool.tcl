@@ -19,7 +19,9 @@ namespace eval pool {
 
     # Runs every job, at most 'workers' ngspice processes at a time, each in the
     # run folder of its worker. A job is a dict: name, deck, and expect (the values
-    # its log must give). Returns a dict of job name to {values .. folder ..}.
+    # its log must give), and optionally files (name to text, written beside the
+    # deck) and command (run in the folder in place of ngspice on the deck).
+    # Returns a dict of job name to {values .. folder ..}.
     proc run {root jobs workers spiceinit} {
         variable state
         if {$workers < 1} { error "a pool needs at least one worker" }
@@ -142,7 +144,8 @@ namespace eval pool {
 
         set where [file join $folder $name.log]
         if {$reason eq "" && $status ne "0"} {
-            set reason "ngspice ended with status $status"
+            set program [expr {[dict exists $job command] ? [lindex [dict get $job command] 0] : "ngspice"}]
+            set reason "$program ended with status $status"
         }
         if {$reason eq ""} {
             if {[catch {

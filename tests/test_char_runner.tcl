@@ -128,6 +128,27 @@ test runner-pool-leak {a value on the error stream stops the run} -body {
     fake_run {leak}
 } -returnCodes error -match glob -result {job leak failed: *leak.err: values on the error stream*}
 
+# A job with a command and files of its own
+proc command_run {command} {
+    set folder [file join [temporaryDirectory] pool_command]
+    file delete -force $folder
+    set job [dict create name probe deck "* probe" files {answer.txt "value = 2.5e-12"} \
+        command $command expect value]
+    try {
+        return [pool::run $folder [list $job] 1 ""]
+    } finally {
+        file delete -force $folder
+    }
+}
+
+test runner-pool-command {a command in place of ngspice reads a file written beside the deck} {
+    dict get [command_run {cat answer.txt}] probe values
+} {value 2.5e-12}
+
+test runner-pool-command-fails {a command that exits non-zero stops the run} -body {
+    command_run {sh -c {cat answer.txt; exit 1}}
+} -returnCodes error -match glob -result {job probe failed: sh ended with status 1*}
+
 test runner-pool-names {a job name given twice} -body {
     fake_run {good good}
 } -returnCodes error -result {job good is given twice}
