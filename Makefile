@@ -53,12 +53,14 @@ $(MODELS) &: build/lib/zexbar_typ_1p20V_25C.lib char/verilog_models.tcl char/lib
 	tclsh char/verilog_models.tcl -lib $< -out build/verilog $(CELLS) $(foreach cell,$(UNTIMED),-untimed $(cell))
 
 # CROSS-CHECK
-# Second simulations of the typical library, with ngspice's own meas
+# Second simulations of the typical library and of one strike, with ngspice's own meas
 crosscheck: build/lib/zexbar_typ_1p20V_25C.lib build/extracted/zx_xpt_1.spice build/extracted/zx_sedfr_dice_1.spice
 	tclsh char/crosscheck.tcl -lib build/lib/zexbar_typ_1p20V_25C.lib \
 		-netlist build/extracted/zx_xpt_1.spice -deck doc/characterisation_check.sp -run build/check
 	tclsh char/sequential_check.tcl -lib build/lib/zexbar_typ_1p20V_25C.lib \
 		-netlist build/extracted/zx_sedfr_dice_1.spice -deck doc/sequential_check.sp -run build/seqcheck
+	tclsh benches/strike/check.tcl -lib build/lib/zexbar_typ_1p20V_25C.lib \
+		-netlist build/extracted/zx_sedfr_dice_1.spice -deck doc/strike_check.sp -run build/strikecheck
 
 # LEF
 lef: $(LEFS)

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed once before any design work, and a second set of cases was raised later by reading the plan and the specification. Every finding names the test or run that covers it in the project. Where the part is not built yet the row says so, and the same part has a row in signoff/pending.
+The plan was reviewed once before any design work, a second set of cases was raised later by reading the plan and the specification, and the fixes for that set were reviewed once more. Every finding names the test or run that covers it in the project. Where the part is not built yet the row says so, and the same part has a row in signoff/pending.
 
 First review
 ------------
@@ -24,12 +24,12 @@ First review
      - A strike on a net shared by two same-value nodes (one reset inverter, one multiplexer output before an edge) flips a DICE cell at 20 to 30 fC.
      - serious
      - Two multiplexer copies and two reset drivers, hold through the multiplexer, and strikes on every internal net in each clock phase and across an edge.
-     - not built yet (strike bench, row upset_single)
+     - The strike bench (benches/strike, doc/strike.rst) strikes every net of the node file, Q and Q_N with the clock stopped low and high, and the write path, Q and Q_N at three times across a rising edge, at 100 fC and both corners. Row upset_single reads 0 flips of 352 strikes at each corner in ``signoff run signoff/zexbar.toml --only spec``.
    * - R3
      - A floating cut gate makes the cut-interlock fault pass or fail with the bench's initial state.
      - serious
      - The fault ties the cut gate to the rail that turns the device off, and a flip is defined at 2 ns after the strike.
-     - not built yet (faults check on lvs and spec:upset_single)
+     - tests/faults/cut_interlock.patch straps the gate of MPS0 to VDD. The faults check entries cut_interlock_lvs and cut_interlock_upset fail lvs and spec:upset_single at both corners in ``signoff run signoff/zexbar.toml --only faults`` (doc/strike.rst).
    * - R4
      - zx_xpt_1 drives Z when EN = EN_B, where the model says high impedance, so the clean cell failed the logic check.
      - serious
@@ -107,11 +107,11 @@ These cases were raised by reading the plan. The parts they concern are built in
    * - C1
      - One strike on the driver of the single RESET_B net dips it low, and both reset drivers of every hardened cell then clear the whole map at once.
      - The two reset (set) drivers of a hardened cell take separate pins, fed by separately buffered nets through macro and block, and the strike bench strikes each such net with its real driver and load.
-     - zx_sedfr_dice_1 carries the cell's part: RESET_B1 and RESET_B2 each gate a pair of pull-ups on one write node of each latch (cells/zx_sedfr_dice_1.cdl, matched by LVS). doc/zx_sedfr_dice_1_reset.sp shows on the extracted cell at the slow corner that a 200 ps pulse on one pin keeps both stored values and that both pins clear the cell. The strikes on each reset net at its driver (strike bench) and the block's buffering are not built yet.
+     - zx_sedfr_dice_1 carries the cell's part: RESET_B1 and RESET_B2 each gate a pair of pull-ups on one write node of each latch (cells/zx_sedfr_dice_1.cdl, matched by LVS). doc/zx_sedfr_dice_1_reset.sp shows on the extracted cell at the slow corner that a 200 ps pulse on one pin keeps both stored values and that both pins clear the cell. The strike bench strikes each reset net at the output of its sg13g2_buf_1, loaded by 20 reset pins and 50 fF of wire, with the other net high, in both holding phases and at three edge times: the net dips to 0.43 V at tt and 0.23 V at ss, and no strike flips the cell (row upset_single, doc/strike.rst). The block's buffering is not built yet.
    * - C2
      - With both multiplexer copies fed back from the single Q net, a strike on Q or on the slave node behind it just before an edge writes the wrong value into both master write nodes.
      - Each multiplexer copy is fed back from a different same-value slave node through its own buffer, and Q, Q_N and every storage node are struck across the rising edge too.
-     - zx_sedfr_dice_1 carries the circuit part: copy 1 holds from s0 and copy 2 from s2, each through an inverter of its own, and Q and Q_N have inverters of their own, with no path from Q back into the cell (cells/zx_sedfr_dice_1.cdl, matched by LVS, and the logic check of its Verilog model). The strikes across the edge (strike bench) are not built yet.
+     - zx_sedfr_dice_1 carries the circuit part: copy 1 holds from s0 and copy 2 from s2, each through an inverter of its own, and Q and Q_N have inverters of their own, with no path from Q back into the cell (cells/zx_sedfr_dice_1.cdl, matched by LVS, and the logic check of its Verilog model). The strike bench strikes Q, Q_N, the storage nodes and every other write-path net at three times from twice the setup time before a rising edge to the hold time after it, with the clock running and the cell holding, and none flips it at either corner (row upset_single, doc/strike.rst).
    * - C3
      - The two reset drivers (and the two multiplexer copies at an edge) together clear the cell, but the pair strikes and the spacing probe look only at storage node pairs.
      - Pair strikes are drawn from every internal net, with multiplexer outputs struck across an edge, and the probe measures every pair that flips the cell.
@@ -120,3 +120,33 @@ These cases were raised by reading the plan. The parts they concern are built in
      - Read-back shifts the live map through every position again after the guard time of N (N + 1) clocks, and a constant SCAN_IN leaves every output disabled.
      - The controller replays the same map into SCAN_IN during read-back, the guard time is 2 N (N + 1) scan clocks, and a test runs controller and macro together and checks the final map.
      - not built yet
+
+Review of the C1 to C4 fixes
+----------------------------
+
+The fixes were reviewed once more on a sketch of the hardened flip-flop, and four more cases came out of it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 30 25
+
+   * - case
+     - failing case
+     - rule for the part
+     - test or run
+   * - D1
+     - The widened strike and pair benches overran the sign-off budget.
+     - Pairs from a cone analysis, edge strikes on the write path, Q and Q_N at three times, bisection only after a 400 fC strike flips a node, one ngspice process per cell and corner, and a budget rebuilt from run counts.
+     - The strike bench prints its run count and time, and doc/strike.rst compares them with the budget: 358 runs a corner in 116 s at tt and 99 s at ss. The cone analysis, pair strikes and qcrit bench are not built yet.
+   * - D2
+     - The block's two reset buffers, placed side by side, form the pair that clears every register.
+     - The two drivers sit at fixed sites in different rows, 3.0 um apart drain to drain, kept from the resizer, and the probe measures them in the routed block.
+     - not built yet (routed block and spacing probe)
+   * - D3
+     - Two hold inverters struck together flip the cell only shortly before an edge.
+     - The write path is the fan-in of a master write node within one phase, and edge strikes are placed from twice the setup time before the edge to the hold time after it.
+     - The strike bench reads the window from the cell's Liberty and strikes the 26 write-path nets of the node file in it (doc/strike.rst). The pair strikes that the case itself needs are not built yet.
+   * - D4
+     - One reset net struck before an edge could reach both master write nodes.
+     - Copy k holds from the slave node that reset driver k forces, and the reset nets are struck at the edge times too.
+     - zx_sedfr_dice_1 takes copy 1's hold from s0 and copy 2's from s2 (cells/zx_sedfr_dice_1.cdl). The strike bench strikes each reset net at its driver at the three edge times, and none flips the cell (row upset_single, doc/strike.rst).

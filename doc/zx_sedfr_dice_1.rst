@@ -77,6 +77,26 @@ Outputs
 
 Q = !s2 and Q_N = !s1, each through an inverter of its own. No other stage is driven from Q or Q_N, so the jumpers to the crosspoint and any strike on them do not reach the storage nodes.
 
+A strike on s2 or s1 moves Q or Q_N for as long as the ring takes to restore the node, although the stored value survives. The strike bench measures the longest time an output spends on the wrong side of VDD/2 after any single strike of 100 fC (doc/strike.rst):
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - Q
+     - Q_N
+     - flips in 352 strikes
+   * - typ_1p20V_25C
+     - 504 ps
+     - 369 ps
+     - 0
+   * - slow_1p08V_125C
+     - 728 ps
+     - 498 ps
+     - 0
+
+Both longest times come from strikes on the slave node that drives the output. Guarded outputs, each fed by two same-value slave nodes, are the change that removes them.
+
 Device sizes
 ------------
 
@@ -198,7 +218,7 @@ The area goal of the cell is 206.84 um2, three times that of sg13g2_sdfrbp_1, an
 Layout
 ------
 
-The cell is 108 sites wide (51.84 um) in one row, drawn by layout/zx_sedfr_dice_1.tcl with the row compiler of layout/lib/row.tcl. From the left the row holds the Q_N inverter, the slave ring, the Q inverter and the hold inverter of copy 2, the multiplexer of copy 2, the pre-multiplexer, the multiplexer of copy 1 with its hold inverter, the writes and clocks of side 1, the master ring, and the writes and clocks of side 2. Each ring is two halves of two nodes 1.44 um apart. Inside a half the two nodes gate each other through poly links, and the four connections between the halves run on Metal2 tracks 2 to 5. Pins are Metal1, on a gate pad or a strap, and every internal net is labelled on its Metal1 so that its name survives extraction.
+The cell is 108 sites wide (51.84 um) in one row, drawn by layout/zx_sedfr_dice_1.tcl with the row compiler of layout/lib/row.tcl. From the left the row holds the Q_N inverter, the slave ring, the Q inverter and the hold inverter of copy 2, the multiplexer of copy 2, the pre-multiplexer, the multiplexer of copy 1 with its hold inverter, the writes and clocks of side 1, the master ring, and the writes and clocks of side 2. Each ring is two halves of two nodes 1.44 um apart. Inside a half the two nodes gate each other through poly links, and the four connections between the halves run on Metal2 tracks 2 to 5. Pins are Metal1, on a gate pad or a strap, and every internal net with a contact is labelled on its Metal1 so that its name survives extraction. The eight inner nodes of the write stacks (mw1_p to sw2_n) lie between two gates with no contact, so they carry no label and take their names from signoff's match against the schematic, which a layout that fails LVS loses.
 
 The cell passes signoff's drc, lvs, pex, lef, original and abutment checks in ``make test``.
 

@@ -13,6 +13,7 @@ namespace eval results {
         {^Reference value : }
         {^Note: Starting dynamic gmin stepping$}
         {^Note: Dynamic gmin stepping completed$}
+        {^Reset re-loads circuit }
     }
 
     variable number_pattern {[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?}
