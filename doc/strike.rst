@@ -82,7 +82,7 @@ In the block each reset net is driven by its own sg13g2_buf_1, and the bench str
 Results
 -------
 
-Run ``signoff run signoff/zexbar.toml --only spec`` on the extracted netlist gave the figures below. Each corner's table of every strike is written to build/signoff/zexbar/spec/strike/CORNER/strike_table.txt.
+The figures below are from ``signoff run signoff/zexbar.toml --only spec`` on signoff's extracted netlist. Each corner's table of every strike is written to build/signoff/zexbar/spec/strike/CORNER/strike_table.txt.
 
 .. list-table::
    :header-rows: 1
@@ -112,7 +112,7 @@ Cut-interlock fault
 
 tests/faults/cut_interlock.patch takes the gate of MPS0, the pull-up of s0 gated by s3, off s3 in the layout script and straps it to VDD, which turns the device off. LVS then fails, and the signoff faults check lists two entries, one that must fail lvs and one that must fail spec:upset_single. signoff's ``extract`` writes no netlist for a layout that fails LVS, so both entries build the layout alone and the checks extract it themselves.
 
-While the slave holds 0 with the clock low, nothing pulls s0 back up. Run ``signoff run signoff/zexbar.toml --only faults`` caught both entries. Its strike tables show the failures below.
+While the slave holds 0 with the clock low, nothing pulls s0 back up. ``signoff run signoff/zexbar.toml --only faults`` caught both entries, and the strike tables of its faulted copy hold the flips below.
 
 .. list-table::
    :header-rows: 1
@@ -156,7 +156,7 @@ Cross-check
      - held
      - held
 
-A factor of 2 in the charge moves the 1 pF figure by at least 50 mV, and a strike of the wrong sense leaves s2 above VDD, so either fails the check. The figures are from one run of ``make crosscheck`` on this machine.
+A factor of 2 in the charge moves the 1 pF figure by at least 50 mV, and a strike of the wrong sense leaves s2 above VDD, so either fails the check. The figures are from one run of the check on the extracted netlist of ``make extract``.
 
 Solver
 ------

@@ -1,7 +1,6 @@
 set here [file dirname [file normalize [info script]]]
 set root [file dirname [file dirname $here]]
 source [file join $root benches strike run.tcl]
-source [file join $root char check.tcl]
 
 namespace eval strike_check {
 

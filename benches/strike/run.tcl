@@ -1,7 +1,7 @@
 set here [file dirname [file normalize [info script]]]
 set root [file dirname [file dirname $here]]
 foreach file {sim/corner.tcl sim/deck.tcl sim/pool.tcl sim/nodes.tcl char/logic.tcl char/plan.tcl
-              char/liberty_reader.tcl benches/strike/pulse.tcl benches/strike/judge.tcl
+              char/liberty_reader.tcl char/check.tcl benches/strike/pulse.tcl benches/strike/judge.tcl
               benches/strike/plan.tcl benches/strike/deck.tcl} {
     source [file join $root $file]
 }
@@ -15,14 +15,6 @@ namespace eval strike {
             error "$name is not set: the bench runs under signoff, or with the SIGNOFF_ variables given"
         }
         return $::env($name)
-    }
-
-    proc read_text {path} {
-        if {![file readable $path]} { error "cannot read $path" }
-        set channel [open $path]
-        set text [read $channel]
-        close $channel
-        return $text
     }
 
     proc write_text {path text} {
@@ -119,7 +111,7 @@ namespace eval strike {
             if {![file readable $path]} { error "cannot read $path" }
         }
 
-        set library [liberty_reader::parse [read_text [file join $::root lib zexbar_$corner_name.lib]]]
+        set library [liberty_reader::parse [check::read_file [file join $::root lib zexbar_$corner_name.lib]]]
         logic::load [file join $::root char cells.tcl]
         set entries [load_hardened [file join $::root benches strike cells.tcl]]
         set kit [kit_cells]
