@@ -58,15 +58,6 @@ namespace eval crosscheck {
         return [check::options [usage] $arguments]
     }
 
-    proc read_file {path} {
-        return [check::read_file $path]
-    }
-
-    # DECK
-    proc deck_text {text netlist} {
-        return [check::deck_text $text $netlist]
-    }
-
     proc expected_names {} {
         variable measured
         variable biases
@@ -227,10 +218,10 @@ namespace eval crosscheck {
 
     proc main {arguments} {
         set options [options $arguments]
-        set library [library [read_file [dict get $options lib]]]
+        set library [library [check::read_file [dict get $options lib]]]
         set netlist [file normalize [dict get $options netlist]]
         if {![file readable $netlist]} { error "no netlist $netlist" }
-        set text [deck_text [read_file [dict get $options deck]] $netlist]
+        set text [check::deck_text [check::read_file [dict get $options deck]] $netlist]
 
         # The kit's .spiceinit finds its models through PDK
         set ::env(PDK) ihp-sg13g2

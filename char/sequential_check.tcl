@@ -31,15 +31,7 @@ namespace eval sequential_check {
         return [check::options [usage] $arguments]
     }
 
-    proc read_file {path} {
-        return [check::read_file $path]
-    }
-
     # DECK
-    proc deck_text {text netlist} {
-        return [check::deck_text $text $netlist]
-    }
-
     # Runs of the sweep after the reference run, from the deck's own count
     proc sweep_steps {text} {
         set found [regexp -all -inline -line {^let steps = (\d+)\s*$} $text]
@@ -283,12 +275,12 @@ namespace eval sequential_check {
     proc main {arguments} {
         variable cell
         set options [options $arguments]
-        set library [library [read_file [dict get $options lib]]]
+        set library [library [check::read_file [dict get $options lib]]]
         set netlist [file normalize [dict get $options netlist]]
         if {![file readable $netlist]} { error "no netlist $netlist" }
-        set deck [read_file [dict get $options deck]]
+        set deck [check::read_file [dict get $options deck]]
         set steps [sweep_steps $deck]
-        set text [deck_text $deck $netlist]
+        set text [check::deck_text $deck $netlist]
 
         # Read every Liberty figure first, so that a missing arc fails before the runs
         liberty_setup $library

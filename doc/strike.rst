@@ -147,10 +147,10 @@ Cross-check
      - 100.00 fC (amplitude times 45 ps)
      - 100.01 fC (1 pF from 1.2 V to 1.09999 V)
    * - lowest level of s2
-     - -0.940 V
+     - -0.944 V
      - -0.935 V
    * - time Q wrong
-     - 500 ps
+     - 504 ps
      - 495 ps
    * - verdict
      - held

@@ -140,15 +140,15 @@ test crosscheck-not-number {a second figure that is not a number} -body {
 
 # DECK
 test crosscheck-deck-include {the one .include line points at the netlist} {
-    lindex [split [crosscheck::deck_text "* title\n.include \"old.spice\"\n.end" /x/zx_xpt_1.spice] \n] 1
+    lindex [split [check::deck_text "* title\n.include \"old.spice\"\n.end" /x/zx_xpt_1.spice] \n] 1
 } {.include "/x/zx_xpt_1.spice"}
 
 test crosscheck-deck-none {a deck with no .include} -body {
-    crosscheck::deck_text "* title\n.end" /x/zx_xpt_1.spice
+    check::deck_text "* title\n.end" /x/zx_xpt_1.spice
 } -returnCodes error -match glob -result {*0 .include lines*}
 
 test crosscheck-deck-two {a deck with two .include lines} -body {
-    crosscheck::deck_text "* title\n.include a\n.include b\n.end" /x/zx_xpt_1.spice
+    check::deck_text "* title\n.include a\n.include b\n.end" /x/zx_xpt_1.spice
 } -returnCodes error -match glob -result {*2 .include lines*}
 
 # LIBRARY

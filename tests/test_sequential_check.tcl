@@ -188,14 +188,6 @@ test seqcheck-deck-no-steps {a deck without its step count} -body {
     sequential_check::sweep_steps "* title\n.end"
 } -returnCodes error -match glob -result {*step count*}
 
-test seqcheck-deck-include {the one .include line points at the netlist} {
-    lindex [split [sequential_check::deck_text "* title\n.include \"old.spice\"\n.end" /x/ff.spice] \n] 1
-} {.include "/x/ff.spice"}
-
-test seqcheck-deck-two {a deck with two .include lines} -body {
-    sequential_check::deck_text "* title\n.include a\n.include b\n.end" /x/ff.spice
-} -returnCodes error -match glob -result {*2 .include lines*}
-
 # LIBRARY
 test seqcheck-library-figures {the case library's three figures} {
     format "%.2f %.2f %.2f" [expr {1e12 * [sequential_check::liberty_setup $seqcheck_lib]}] \

@@ -327,9 +327,12 @@ test strike-window-garbled {a constraint that is not a number fails} -body {
     strike_edges garbled probe_dice
 } -returnCodes error -result {liberty: '0.5ns' in rise_constraint is not a number}
 
-test strike-window-unit {a Liberty in ps is refused} -body {
-    strike_edges window_ps probe_dice
-} -returnCodes error -result {the library's time unit is 1ps, not 1ns}
+test strike-window-unit {a Liberty in ps is refused by the bench's reader} -body {
+    set channel [open [strike_case window_ps.lib]]
+    set text [read $channel]
+    close $channel
+    check::library $text strike_window_ps 1.2
+} -returnCodes error -result {the library's time unit is not 1ns}
 
 proc strike_offsets {window} {
     return [lmap offset [strike::offsets $window] { strike_ns $offset }]

@@ -96,11 +96,9 @@ namespace eval strike {
     }
 
     # EDGE WINDOW
-    # The largest setup and hold of any pin in the cell's Liberty group, in s
+    # The largest setup and hold of any pin in the cell's Liberty group, in s.
+    # check::library has held the library to ns and pF.
     proc window {library cell} {
-        if {[liberty_reader::attribute $library time_unit] ne "1ns"} {
-            error "the library's time unit is [liberty_reader::attribute $library time_unit], not 1ns"
-        }
         set group [liberty_reader::child $library cell $cell]
         set found {setup_rising {} hold_rising {}}
         foreach pin [liberty_reader::children $group pin] {
@@ -141,9 +139,6 @@ namespace eval strike {
     }
 
     proc pin_capacitance {library cell pin} {
-        if {[string map {" " ""} [liberty_reader::attribute $library capacitive_load_unit]] ne "1pf"} {
-            error "the library's capacitance unit is not 1 pF"
-        }
         set group [liberty_reader::child [liberty_reader::child $library cell $cell] pin $pin]
         set value [liberty_reader::attribute $group capacitance]
         if {![string is double -strict $value] || $value <= 0} {

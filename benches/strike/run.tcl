@@ -111,7 +111,8 @@ namespace eval strike {
             if {![file readable $path]} { error "cannot read $path" }
         }
 
-        set library [liberty_reader::parse [check::read_file [file join $::root lib zexbar_$corner_name.lib]]]
+        set library [check::library [check::read_file [file join $::root lib zexbar_$corner_name.lib]] \
+            zexbar_$corner_name $vdd]
         logic::load [file join $::root char cells.tcl]
         set entries [load_hardened [file join $::root benches strike cells.tcl]]
         set kit [kit_cells]
