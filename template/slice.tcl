@@ -54,6 +54,32 @@ namespace eval slice {
         metal5 {scan_en reset_b loopback vss_stripe vdd_stripe}
     }
 
+    # RAIL BAND
+    # A block's power grid lands a via stack on the Metal1 rails wherever a
+    # stripe crosses a row. Its Metal2 pad ends 0.145 um from the cell edge,
+    # and the Metal2 space of 0.21 um beyond it gives 0.355 um, which also
+    # clears the stack's Metal3 and Metal4 pads. Leaf cells keep these layers
+    # out of the band at their top and bottom edges, because a shape there
+    # would merge with the pad and neither DRC nor the router would see the
+    # short. The band binds leaf cells only: the macro's own stripes, strap
+    # vias and jumpers may use it.
+    variable rail_band 0.355
+    variable band_layers {metal2 metal3 metal4}
+
+    # PIN ACCESS
+    # Every signal pin of a leaf offers a Via1 site on the block's grid: x on
+    # the Metal2 pitch from the cell's left edge, y on a Metal1 track k from
+    # access_tracks. Metal1 of the pin encloses the cut by via1_enclosure
+    # (all sides, and two opposite sides), and the least Metal2 landing, a
+    # vertical wire of landing (width, length) centred on the cut, lies
+    # wholly outside the rail band and metal2_space from the cell's own Metal2.
+    variable access_pitch 0.48
+    variable access_tracks {2 3 4 5 6 7}
+    variable via1_size 0.19
+    variable via1_enclosure {0.01 0.05}
+    variable landing {0.20 0.72}
+    variable metal2_space 0.21
+
     # STRAPS
     variable strap_layer metal4
     variable strap_width 0.20
