@@ -1,0 +1,16 @@
+VERSION 5.7 ;
+MACRO metal3_band
+  SIZE 0.960 BY 3.780 ;
+  PIN A
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.335 1.575 0.625 1.785 ;
+    END
+  END A
+  OBS
+    LAYER Metal3 ;
+      RECT 0.000 0.350 0.960 0.550 ;
+  END
+END metal3_band
+END LIBRARY

@@ -1,0 +1,12 @@
+VERSION 5.7 ;
+MACRO pad_tall
+  SIZE 0.960 BY 3.780 ;
+  PIN A
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.375 1.535 0.585 1.825 ;
+    END
+  END A
+END pad_tall
+END LIBRARY

@@ -1,0 +1,12 @@
+VERSION 5.7 ;
+MACRO polygon
+  SIZE 0.960 BY 3.780 ;
+  PIN A
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        POLYGON 0.335 1.575 0.625 1.575 0.625 1.785 0.335 1.785 ;
+    END
+  END A
+END polygon
+END LIBRARY

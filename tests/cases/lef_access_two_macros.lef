@@ -1,0 +1,22 @@
+VERSION 5.7 ;
+MACRO good
+  SIZE 0.960 BY 3.780 ;
+  PIN A
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.335 1.575 0.625 1.785 ;
+    END
+  END A
+END good
+MACRO bad
+  SIZE 0.960 BY 3.780 ;
+  PIN A
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.340 1.575 0.625 1.785 ;
+    END
+  END A
+END bad
+END LIBRARY
