@@ -495,11 +495,11 @@ The cell is 12 sites wide, 5.76 um by 3.78 um (21.77 um2), on the slice template
 
 The sense node (two straps) and the line A (one strap) each join their nMOS and pMOS drains across the middle band, so they split it into pieces. Three nets cross them on Metal2:
 
-- A runs from the contact on the gate bar of the three fingers to the A strap at y = 1.99 um.
-- EN runs from the feedback nMOS gate to the enable inverter's gate at y = 1.50 um.
-- en_b runs over the pMOS row at y = 3.00 um from the enable inverter's drains to the NOR2 gate.
+- A runs from the contact on the gate bar of the three fingers up to y = 2.40 um and across to a via on the A strap.
+- EN runs from the feedback nMOS gate up to y = 1.94 um, across the A strap and down to the EN strip at x = 4.80 um.
+- en_b runs at y = 2.82 um, above the A jumper, from a second contact on the poly comb at x = 3.51 um to the NOR2 gate.
 
-Everything else is on Metal1 and poly. The feedback pMOS gate and both pull-down gates share one poly comb.
+Everything else is on Metal1 and poly. The feedback pMOS gate and both pull-down gates share one poly comb, which also carries en_b under the A strap to the second contact.
 
 .. list-table:: Pins in the LEF (lef/zx_tia_1.lef)
    :header-rows: 1
@@ -509,18 +509,45 @@ Everything else is on Metal1 and poly. The feedback pMOS gate and both pull-down
      - shape
    * - A
      - Metal1
-     - the A strap at x = 3.92 um with its via pad, and the pad on the gate bar at x = 2.57 um
+     - the A strap at x = 3.92 um with its via pad and two site pads, and the pad on the gate bar at x = 2.57 um
    * - EN
      - Metal1
-     - the pad on the feedback gate at x = 3.51 um, and the strip from x = 4.18 um to 5.19 um at y = 1.46 um
+     - the pad on the feedback gate at x = 3.51 um, the strip from x = 4.18 um to 5.19 um at y = 1.46 um, and a finger at x = 4.32 um down to y = 0.70 um
    * - Y
      - Metal1
-     - the strap from the NOR2 drains at the left end, x = 0.22 um to 0.89 um
+     - the strap from the NOR2 drains at the left end, x = 0.22 um to 0.89 um, with a site pad at x = 0.48 um
    * - VDD, VSS
      - Metal1
      - the rails
 
-Every pin is given by its Metal1 shapes only, so that a router reaches each of them on Metal1. The Metal2 jumpers of A, EN and en_b are OBS on Metal2, and the LEF holds no poly. The two Metal1 pieces of A are joined only through the A jumper, and those of EN only through the EN jumper, so each pin is one PORT whose pieces do not touch in the LEF. The macro generator will drop the output line's via from Metal3 on the A jumper.
+Every pin is given by its Metal1 shapes only, so that a router reaches each of them on Metal1 or through a Via1 at one of its sites. The Metal2 jumpers of A, EN and en_b are OBS on Metal2, and the LEF holds no poly. The two Metal1 pieces of A are joined only through the A jumper, and those of EN only through the EN jumper, so each pin is one PORT whose pieces do not touch in the LEF. The macro generator will drop the output line's via from Metal3 on the A jumper.
+
+Each signal pin offers two Via1 sites on the block's grid, by the pin access rule of the slice template. All Metal2 of the cell lies between y = 1.355 um and 2.92 um, clear of the rail band, and the landings at the sites sit below and above the jumpers. The closest jumper is 0.215 um from a landing, the A via beside the upper A site.
+
+.. list-table:: Via1 sites (cell frame, um)
+   :header-rows: 1
+
+   * - pin
+     - x
+     - y (track)
+   * - A
+     - 3.84
+     - 0.84 (2)
+   * - A
+     - 4.32
+     - 2.94 (7)
+   * - EN
+     - 4.32
+     - 0.84 (2)
+   * - EN
+     - 4.32
+     - 1.26 (3)
+   * - Y
+     - 0.48
+     - 2.52 (6)
+   * - Y
+     - 0.48
+     - 2.94 (7)
 
 The cell passes the kit's DRC and LVS, extraction, abutment with itself and the kit's cells in every flip, and the LEF and original checks in the sign-off run.
 

@@ -4,6 +4,22 @@ foreach file [lsort [glob [file join $root layout lib *.tcl]]] {
     source $file
 }
 
+# A Via1 with Metal1 and Metal2 drawn to the least enclosure. Each metal's
+# 0.05 um ends run along h or v, and "-" leaves that metal to the caller.
+# leaf::via1 draws a 0.29 um square on Metal2, which is too wide for the
+# jumpers between the pin access landings.
+proc jumper_via {x y metal1_ends metal2_ends} {
+    foreach {layer ends side} [list metal1 $metal1_ends 0.105 metal2 $metal2_ends 0.10] {
+        switch -- $ends {
+            h { leaf::paint $layer [expr {$x - 0.145}] [expr {$y - $side}] [expr {$x + 0.145}] [expr {$y + $side}] }
+            v { leaf::paint $layer [expr {$x - $side}] [expr {$y - 0.145}] [expr {$x + $side}] [expr {$y + 0.145}] }
+            - {}
+            default { error "via ends '$ends' are not h, v or -" }
+        }
+    }
+    leaf::paint m2c [expr {$x - 0.10}] [expr {$y - 0.10}] [expr {$x + 0.10}] [expr {$y + 0.10}]
+}
+
 leaf::build zx_tia_1 {
     set width [expr {12 * $slice::pitch}]
     set height $slice::height
@@ -17,7 +33,9 @@ leaf::build zx_tia_1 {
     # NOR2 | sense inverter, three fingers | feedback gate | pull-down | EN inverter.
     # Contact to gate is 0.255 at least. It is 0.285 where the next diffusion is
     # wider, to keep it 0.07 from the narrower gate's end cap, and 0.405 around
-    # the feedback gate and before en_b, where a via pad sits between two straps.
+    # the feedback gate, where via pads sit between two straps. The 0.405
+    # before en_b holds no via and keeps the enable inverter's drains as
+    # characterised.
     set x(s0) 0.30
     set x(g1) [expr {$x(s0) + 0.255}]
     set x(s1) [expr {$x(g1) + 0.255}]
@@ -135,44 +153,74 @@ leaf::build zx_tia_1 {
 
     # Gate contact pads that take a via, stretched to the Metal1 minimum area
     # along whichever side has room
-    set a_via [expr {$high + 0.03}]
     leaf::pad $x(g2) $via_low 0.32 0.29
     leaf::pad $x(s4) $via_low 0.32 0.29
     leaf::pad $x(g6) $via_low 0.29 0.32
-    leaf::pad $x(s6) $a_via
-    leaf::pad $x(s8) $high
 
     # en_b: comb contact to the EN inverter's wall
     leaf::paint metal1 [expr {$comb_x - 0.08}] [expr {$high - 0.13}] [expr {$comb_x + 0.08}] [expr {$high + 0.13}]
     leaf::paint metal1 [expr {$comb_x - 0.08}] [expr {$high - 0.08}] [expr {$x(s8) + 0.08}] [expr {$high + 0.08}]
 
     # EN: from beside the A wall to the EN inverter's gate
-    set enable_via [expr {$x(s6) + 0.45}]
     set enable [list [expr {$x(s6) + 0.26}] [expr {$low - 0.08}] [expr {$x(g9) + 0.13}] [expr {$low + 0.08}]]
     leaf::paint metal1 {*}$enable
-    leaf::pad $enable_via $via_low
+
+    # METAL2 LEVELS
+    # The jumpers keep 0.21 from the Metal2 landings of the pin access sites
+    # below. EN crosses the A wall above the landing of the upper EN site, and
+    # the A via sits 0.01 left of the strap's centre to keep clear of the
+    # landing of the upper A site.
+    set enable_via 1.545
+    set enable_cross 1.94
+    set enable_leg 3.70
+    set line_cross 2.40
+    set line_via [expr {$x(s6) - 0.01}]
+    set enable_b_cross 2.82
+
+    # en_b: a second comb contact left of the A wall, for the jumper to the NOR2
+    leaf::paint poly [expr {$x(g6) - 0.15}] [expr {$high - 0.15}] [expr {$x(g6) + 0.15}] [expr {$high + 0.15}]
+    leaf::cuts pc [list $x(g6)] [list $high]
+    leaf::paint metal1 [expr {$x(g6) - 0.13}] [expr {$high - 0.08}] [expr {$x(g6) + 0.13}] [expr {$high + 0.08}]
+    leaf::paint metal1 [expr {$x(g6) - 0.105}] [expr {$high - 0.08}] [expr {$x(g6) + 0.105}] [expr {$enable_b_cross + 0.145}]
+
+    # PIN ACCESS
+    # Metal1 around the Via1 sites of the block's grid: Y at x = 0.48 on
+    # tracks 6 and 7, A at x = 3.84 on track 2 and x = 4.32 on track 7, EN at
+    # x = 4.32 on tracks 2 and 3
+    set near_x [expr {1 * $slice::access_pitch}]
+    set line_x [expr {8 * $slice::access_pitch}]
+    set far_x [expr {9 * $slice::access_pitch}]
+    leaf::paint metal1 [expr {$x(s0) - 0.08}] [expr {[slice::track_y 6] - 0.145}] \
+        [expr {$near_x + 0.105}] [expr {[slice::track_y 7] + 0.145}]
+    leaf::paint metal1 [expr {$line_x - 0.105}] [expr {[slice::track_y 2] - 0.145}] \
+        [expr {$x(s6) + 0.08}] [expr {[slice::track_y 2] + 0.145}]
+    leaf::paint metal1 [expr {$x(s6) - 0.08}] [expr {[slice::track_y 7] - 0.145}] \
+        [expr {$far_x + 0.105}] [expr {[slice::track_y 7] + 0.145}]
+    leaf::paint metal1 [expr {$far_x - 0.145}] [expr {[slice::track_y 2] - 0.145}] \
+        [expr {$far_x + 0.145}] [expr {$low - 0.08}]
 
     # METAL2 JUMPERS
     # The sense and A walls split the middle band, so EN, en_b and A each
     # cross them once on Metal2
     # A: inverter gate bar to the wall
-    leaf::via1 $x(s4) $via_low
-    leaf::via1 $x(s6) $a_via
-    leaf::wire2 $x(s4) $via_low $x(s4) $a_via
-    leaf::wire2 $x(s4) $a_via $x(s6) $a_via
+    jumper_via $x(s4) $via_low v v
+    jumper_via $line_via $line_cross v v
+    leaf::wire2 $x(s4) $via_low $x(s4) $line_cross
+    leaf::wire2 $x(s4) $line_cross $line_via $line_cross
 
-    # EN: feedback gate to the EN strip
-    leaf::via1 $x(g6) $via_low
-    leaf::via1 $enable_via $via_low
-    leaf::wire2 $x(g6) $via_low $enable_via $via_low
+    # EN: feedback gate, over the A wall and down to the EN strip
+    jumper_via $x(g6) $enable_via - h
+    jumper_via $x(s7) $enable_via h v
+    leaf::wire2 $x(g6) $enable_via $enable_leg $enable_via
+    leaf::wire2 $enable_leg $enable_via $enable_leg $enable_cross
+    leaf::wire2 $enable_leg $enable_cross $x(s7) $enable_cross
+    leaf::wire2 $x(s7) $enable_cross $x(s7) $enable_via
 
-    # en_b: over the pMOS row to the NOR2 gate
-    set over 3.00
-    leaf::via1 $x(g2) $via_low
-    leaf::via1 $x(s8) $high
-    leaf::wire2 $x(g2) $via_low $x(g2) $over
-    leaf::wire2 $x(g2) $over $x(s8) $over
-    leaf::wire2 $x(s8) $over $x(s8) $high
+    # en_b: over the A jumper to the NOR2 gate
+    jumper_via $x(g6) $enable_b_cross v h
+    jumper_via $x(g2) $via_low - v
+    leaf::wire2 $x(g6) $enable_b_cross $x(g2) $enable_b_cross
+    leaf::wire2 $x(g2) $enable_b_cross $x(g2) $via_low
 
     # LABELS
     leaf::box {*}$sense_track
