@@ -18,7 +18,7 @@ LIBS := $(CORNERS:%=build/lib/zexbar_%.lib)
 MODELS := $(CELLS:%=build/verilog/%.v)
 LEFS := $(CELLS:%=build/lef/%.lef)
 
-.PHONY: all layout extract lib verilog lef views unit crosscheck test clean
+.PHONY: all layout extract lib verilog lef access routed views unit crosscheck test clean
 .DELETE_ON_ERROR:
 
 all: layout extract lib verilog lef
@@ -71,6 +71,20 @@ build/lef/%.lef: build/gds/%.gds layout/lef.tcl layout/lib/lef_pins.tcl
 	CELL=$* $(MAGIC) layout/lef.tcl </dev/null >build/log/lef_$*.log 2>&1 || (tail -20 build/log/lef_$*.log; false)
 	@test -s $@ || (tail -20 build/log/lef_$*.log; false)
 
+# PIN ACCESS
+# The kit's own cells pass the same rule, so they run first as a check of
+# the check on cells we did not draw
+KIT_LEF := $(PDK_ROOT)/$(PDK)/libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef
+KIT_ACCESS := sg13g2_inv_1 sg13g2_buf_1 sg13g2_nand2_1 sg13g2_mux2_1 sg13g2_einvn_2 sg13g2_dfrbp_1 sg13g2_sdfrbp_1
+
+access: $(LEFS)
+	tclsh checks/lef_access.tcl $(foreach cell,$(KIT_ACCESS),-macro $(cell)) $(KIT_LEF)
+	tclsh checks/lef_access.tcl $(LEFS)
+
+# ROUTED TEST
+routed: $(LEFS)
+	tclsh routed/run.tcl -run build/routed/rows
+
 # COMMITTED VIEWS
 views: all
 	@mkdir -p lef lib verilog
@@ -91,6 +105,8 @@ test:
 	$(call timed,layout)
 	$(call timed,extract)
 	$(call timed,lef)
+	$(call timed,access)
+	$(call timed,routed)
 	$(call timed,lib)
 	$(call timed,crosscheck)
 	$(call timed,verilog)

@@ -150,3 +150,33 @@ The fixes were reviewed once more on a sketch of the hardened flip-flop, and fou
      - One reset net struck before an edge could reach both master write nodes.
      - Copy k holds from the slave node that reset driver k forces, and the reset nets are struck at the edge times too.
      - zx_sedfr_dice_1 takes copy 1's hold from s0 and copy 2's from s2 (cells/zx_sedfr_dice_1.cdl). The strike bench strikes each reset net at its driver at the three edge times, and none flips the cell (row upset_single, doc/strike.rst).
+
+Review of pin access
+--------------------
+
+A block routed through OpenROAD with the kit's cells and our LEFs showed that a clean pin-access run does not prove that the pins can be reached on the block's grid, and that a power stack can merge with a cell's own Metal2 where neither the router nor DRC looks. Four cases came out of it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 30 25
+
+   * - case
+     - failing case
+     - rule for the part
+     - test or run
+   * - G1
+     - OpenROAD's pin access passed pins of zx_tia_1 and zx_sedfr_dice_1 at off-grid points, and two of them kept Metal2 spacing faults through every router iteration. The merged power pad was reported by neither the router nor DRC.
+     - Every signal pin offers a Via1 site on a Metal1 track k = 2 to 7 and the 0.48 um grid, with its Metal2 landing clear of the cell's Metal2 and of the rail band, and a project check reads each leaf's LEF for it. OpenROAD stays as a routed test with no violation on the plan's tracks.
+     - ``make access`` runs checks/lef_access.tcl on the seven kit cells of the plan and on every leaf LEF (tests/test_lef_access.tcl). ``make routed`` runs routed/run.tcl, which routes copies of the row cells among kit cells and fails on any violation, open pin or power pad near a cell's Metal2 (tests/test_routed.tcl).
+   * - G2
+     - A Via1 on track k = 1, or a landing run from k = 2 toward the rail, comes within 0.21 um of the power stack's Metal2 pad wherever a stripe crosses the pin.
+     - Only sites on tracks 2 to 7 whose whole landing lies between 0.355 and 3.425 um count, and the routed test puts every pin under a VSS and under a VDD stripe.
+     - The LEF access check, with cases 0.005 um into the band and at its edge. The routed test places each row cell so that every pin rectangle lies under a VDD pad in one copy and a VSS pad in another.
+   * - G3
+     - The band takes Metal2 room that the hardened cell had not budgeted: three long wires of zx_sedfr_dice_1 lay in it, and seven nets passed SI.
+     - The band is 0.355 um, which leaves room for eight Metal2 tracks. A cell keeps at most 8 wires across any x and at most 5 beside a pin that needs its landing, and its area is checked again after the redraw.
+     - The row compiler (layout/lib/row.tcl) draws on eight tracks between the bands, and refuses Metal2 in the band, a landing that meets Metal2 and a site off the grid (tests/test_row.tcl). zx_sedfr_dice_1 is redrawn on it, and its area is the goal zx_sedfr_dice_1.area_um2 of the sign-off run.
+   * - G4
+     - The slice's Metal5 power stripes cannot take the block's via to TopMetal1 next to SCAN_EN on track 2.
+     - The Metal5 stripes run over the shared rails, 0.50 um each side of the rail's centre, merged across mirrored slices, with tracks 1 and 8 inside them.
+     - not built yet (the macro and the routed block with the macro)

@@ -72,7 +72,9 @@ namespace eval slice {
     # access_tracks. Metal1 of the pin encloses the cut by via1_enclosure
     # (all sides, and two opposite sides), and the least Metal2 landing, a
     # vertical wire of landing (width, length) centred on the cut, lies
-    # wholly outside the rail band and metal2_space from the cell's own Metal2.
+    # wholly outside the rail band and metal2_space from every other Metal2
+    # shape of the cell. The LEF gives internal Metal2 as obstruction, so
+    # the pin's own internal wiring counts too.
     variable access_pitch 0.48
     variable access_tracks {2 3 4 5 6 7}
     variable via1_size 0.19

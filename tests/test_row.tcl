@@ -59,7 +59,7 @@ test row-place-3 {the width is a whole number of sites} {
 
 test row-place-4 {an unknown column kind fails} -body {
     row::place {{a c VSS VDD} {b q A A 0.42 0.64} {c c Y Y}}
-} -returnCodes error -match glob -result {*kind 'q' is neither c nor g*}
+} -returnCodes error -match glob -result {*kind 'q' is none of c, g, t, gap and align*}
 
 test row-place-5 {a gate narrower than a device fails} -body {
     row::place {{a c VSS VDD} {b g A A 0.10 0.64} {c c Y Y}}
@@ -90,9 +90,20 @@ test row-clash-4 {Metal1 just under 0.18 is a fault and at 0.18 is not} {
     list [shapes_gap metal1 0.175] [shapes_gap metal1 0.18]
 } {1 0}
 
-test row-clash-5 {shapes of one net never clash} {
+test row-clash-5 {shapes of one net that touch never clash} {
     shapes_gap metal2 0.0 a a
 } 0
+
+test row-clash-7 {shapes of one net 0.205 apart leave a notch and 0.21 apart do not} {
+    list [shapes_gap metal2 0.205 a a] [shapes_gap metal2 0.21 a a]
+} {1 0}
+
+test row-clash-8 {a third shape of the net that fills the gap closes the notch} {
+    set row::shapes {{metal2 a 0 0 1 0.2} {metal2 a 1.1 0 2 0.2} {metal2 a 0.9 0 1.2 0.2}}
+    set bridged [llength [row::clashes]]
+    set row::shapes {{metal2 a 0 0 1 0.2} {metal2 a 1.1 0 2 0.2} {metal2 a 0.9 0 1.2 0.1}}
+    list $bridged [llength [row::clashes]]
+} {0 1}
 
 test row-clash-6 {corner to corner counts as a distance} {
     set row::shapes {{metal2 a 0 0 1 1} {metal2 b 1.14 1.14 2 2}}
@@ -112,12 +123,12 @@ test row-draw-2 {a net left without a segment is in two pieces} -body {
 } -returnCodes error -match glob -result {*Z is in 2 pieces*}
 
 test row-draw-3 {a pin outside every segment leaves its net in pieces} -body {
-    row::draw $inverter_columns [dict replace $inverter_routing w {{1 a2 b1}}] {b1 high}
+    row::draw $inverter_columns [dict replace $inverter_routing w {{2 a2 b1}}] {b1 high}
 } -returnCodes error -match glob -result {*w is in 2 pieces*}
 
 test row-draw-4 {a drop across another net's segment is a clash} -body {
-    row::draw $inverter_columns [dict replace $inverter_routing Z {{1 b4 c0}}] {b1 high}
-} -returnCodes error -match glob -result {*metal2: Y and Z*}
+    row::draw $inverter_columns [dict replace $inverter_routing Y {{5 b3 c1}} w {{6 a2 b4}}] {b1 high}
+} -returnCodes error -match glob -result {*metal2: * and *}
 
 test row-draw-5 {a segment that takes a single pin fails} -body {
     row::draw $inverter_columns [dict replace $inverter_routing Y {{2 b3 c1} {6 b3 b3}}] {b1 high}
@@ -154,8 +165,8 @@ set ring_columns {
 set ring_routing {
     Y {{2 a1 b3}}
     m2 {{3 a3 b1}}
-    m1 {{4 a4 b2}}
-    m3 {{5 a2 b4}}
+    m1 {{5 a4 b2}}
+    m3 {{6 a2 b4}}
 }
 
 test row-link-1 {a DICE ring with poly links routes on four tracks} {
@@ -171,8 +182,96 @@ test row-link-3 {a link to a strap of another net fails} -body {
     row::draw [lreplace $ring_columns 1 1 {a1 g Y m2 0.20 0.30 {high a2}}] $ring_routing
 } -returnCodes error -match glob -result {*column a2 has no strap of m2*}
 
-test row-link-4 {a pad never drops past the other pad of a split gate} -body {
+test row-link-4 {a pad that drops past the other pad of a split gate clashes with its via} -body {
     row::draw [lreplace $ring_columns 6 6 {a4 g m3 m1 0.20 0.30}] $ring_routing
-} -returnCodes error -match glob -result {*m3 is in 2 pieces*}
+} -returnCodes error -match glob -result {*metal2: m* and m*}
+
+test row-terminal-1 {a terminal at the end of the row carries a pad on each level} {
+    row::draw {{a0 c VSS VDD} {a1 g A A 0.42 0.64} {a2 c Y Y} {t0 t A}} {A {{3 a1 t0}}} {a1 low t0 low}
+    lsearch -all -inline -index 1 $row::pins 3
+} {{A 3 low}}
+
+test row-terminal-2 {a terminal before another column fails} -body {
+    row::place {{a0 c VSS VDD} {t0 t A} {a2 c Y Y}}
+} -returnCodes error -match glob -result {*terminal column t0 is not the last column*}
+
+# GRID, BAND AND PIN SITES
+test row-align-1 {align moves the next column up to the next site} {
+    row::place {{a c VSS VDD} {. align} {b g A A 0.42 0.64} {c c Y Y}}
+    lmap column $row::columns {dict get $column x}
+} {0.300 0.960 1.420}
+
+test row-align-2 {align on a column already on the grid moves nothing} {
+    row::place {{a c VSS VDD} {b g A A 0.42 0.64} {. gap 0.16} {. align} {c c Y Y}}
+    lmap column $row::columns {dict get $column x}
+} {0.300 0.760 1.440}
+
+test row-align-3 {align takes no value} -body {
+    row::place {{a c VSS VDD} {. align 0.1} {b g A A 0.42 0.64} {c c Y Y}}
+} -returnCodes error -match glob -result {*align . takes no value*}
+
+set site_columns {
+    {a0 c VSS VDD}
+    {a1 g A A 0.42 0.64}
+    {. align}
+    {a2 c Y Y}
+    {a3 g B B 0.42 0.64}
+    {a4 c VSS VDD}
+}
+set site_routing {}
+
+test row-site-1 {a strap on the grid takes a site and its landing is clear} {
+    row::draw $site_columns $site_routing {} {{Y a2 strap 4}}
+    set row::sites
+} {{Y 1.440 1.68}}
+
+test row-site-2 {a site off the grid fails} -body {
+    row::draw $site_columns $site_routing {} {{A a1 low 3}}
+} -returnCodes error -match glob -result {*column a1 at x 0.760 is off the 0.48 um grid*}
+
+test row-site-3 {a site on a track outside 2 to 7 fails} -body {
+    row::draw $site_columns $site_routing {} {{Y a2 strap 8}}
+} -returnCodes error -match glob -result {*track 8 takes no pin*}
+
+test row-site-4 {a site on a net the column does not carry fails} -body {
+    row::draw $site_columns $site_routing {} {{A a2 strap 4}}
+} -returnCodes error -match glob -result {*column a2 has no * pin of A*}
+
+test row-landing-1 {Metal2 0.21 from a landing passes and 0.205 fails} {
+    set row::sites {{Y 0.96 1.68}}
+    set row::shapes {{metal2 Z 1.27 1.5 2.0 1.7}}
+    set clear [llength [row::landing_faults]]
+    set row::shapes {{metal2 Z 1.265 1.5 2.0 1.7}}
+    list $clear [llength [row::landing_faults]]
+} {0 1}
+
+test row-landing-2 {the landing's own net counts as well} {
+    set row::sites {{Y 0.96 1.68}}
+    set row::shapes {{metal2 Y 0.96 1.0 2.0 1.2}}
+    llength [row::landing_faults]
+} 1
+
+test row-landing-3 {a landing 0.005 um into the band fails and one at its edge passes} {
+    set row::shapes {}
+    set row::sites [list [list Y 0.96 [expr {0.355 + 0.36}]]]
+    set edge [llength [row::landing_faults]]
+    set row::sites [list [list Y 0.96 [expr {0.350 + 0.36}]]]
+    list $edge [llength [row::landing_faults]]
+} {0 1}
+
+test row-band-1 {Metal2 0.005 um into either band fails, at its edge it passes} {
+    set result {}
+    foreach {y1 y2} {0.355 0.555 0.350 0.555 3.225 3.425 3.225 3.430} {
+        set row::shapes [list [list metal2 Y 1.0 $y1 2.0 $y2]]
+        lappend result [llength [row::band_faults]]
+    }
+    set result
+} {0 1 0 1}
+
+test row-budget-1 {tracks taken at a site count the landing's reach} {
+    set row::sites {{Y 0.96 1.68}}
+    set row::shapes {{metal2 A 0 0.355 3 0.555} {metal2 B 1.27 0.765 3 0.965} {metal2 C 1.28 2.805 3 3.005}}
+    row::budget
+} {3 1}
 
 cleanupTests

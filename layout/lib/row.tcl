@@ -20,17 +20,16 @@ namespace eval row {
     variable pad_size 0.30
 
     # METAL2 TRACKS
-    # Tracks 0 and 8 lie over the rails and are reached only by drops from
-    # gate pads. They keep 0.105 um from the cell's top and bottom, half the
-    # Metal2 space, because a flipped row puts its own rail tracks opposite.
-    # Straps reach 1 and 2 (nMOS), 5 to 7 (pMOS), or 1 to 7 where a strap
-    # runs from an nMOS to a pMOS contact. The pad levels sit 0.07 um from
-    # the diffusions (Gat.d) and 0.18 um apart (Gat.b) to make room for this.
-    variable tracks {0 0.21 1 0.62 2 1.03 3 1.455 4 1.935 5 2.345 6 2.755 7 3.165 8 3.575}
-    variable pad_track {low 3 high 4}
-    variable reach {n {1 2} p {5 6 7} cross {1 2 3 4 5 6 7}}
+    # Eight tracks at the Metal2 pitch between the rail bands, so that a
+    # pin's landing on a Metal1 track of the block (y = 0.42 k) always leaves
+    # five of them free. Straps reach 2 and 3 (nMOS), 5 to 7 (pMOS), or 2 to
+    # 7 where a strap runs from an nMOS to a pMOS contact. Tracks 1 and 8 lie
+    # too near the rails for a via on a strap and are reached by drops from
+    # gate pads and by jogs. The pad levels lie between the tracks, 0.07 um
+    # from the diffusions (Gat.d) and 0.18 um apart (Gat.b).
+    variable tracks {1 0.455 2 0.865 3 1.275 4 1.685 5 2.095 6 2.505 7 2.915 8 3.325}
+    variable reach {n {2 3} p {5 6 7} cross {2 3 4 5 6 7}}
     variable strap_span {n {0.455 1.165} p {2.25 3.325}}
-    variable side_keepout 0.60 ;# no Metal2 on tracks 0 and 8 this close to a side
 
     # SPACINGS OF THE OWN CHECK
     variable space {metal1 0.18 metal2 0.21 poly 0.18}
@@ -39,6 +38,7 @@ namespace eval row {
     variable shapes {}
     variable pins {}
     variable bonds {}
+    variable sites {}
 }
 
 # COLUMNS
@@ -62,8 +62,16 @@ proc row::place {list} {
     set x $first_contact
     set previous ""
     set extra 0.0
+    set align 0
     foreach entry $list {
         set entry [lassign $entry label kind]
+        if {$kind eq "align"} {
+            if {[llength $entry] != 0} {
+                error "align $label takes no value"
+            }
+            set align 1
+            continue
+        }
         if {$kind eq "gap"} {
             if {$previous eq "" || [llength $entry] != 1 || ![string is double -strict [lindex $entry 0]]} {
                 error "gap $label must follow a column and give one width"
@@ -92,21 +100,31 @@ proc row::place {list} {
                 if {[llength $links] % 2 != 0} { error "gate column $label: links '$links' are not LEVEL LABEL pairs" }
                 set column [dict create kind g n $n p $p wn $wn wp $wp links $links]
             }
+            t {
+                if {[llength $entry] != 1} { error "terminal column $label: '$entry' is not one net" }
+                set column [dict create kind t n [lindex $entry 0] p [lindex $entry 0]]
+            }
             default {
-                error "column $label: kind '$kind' is neither c nor g"
+                error "column $label: kind '$kind' is none of c, g, t, gap and align"
             }
         }
 
         if {$previous eq ""} {
             if {$kind ne "c"} { error "the first column is not a contact column" }
+        } elseif {$previous eq "t"} {
+            error "terminal column [dict get [lindex $columns end] label] is not the last column"
         } else {
-            switch -- $previous$kind {
+            switch -- $previous[string map {t g} $kind] {
                 cg - gc {set x [expr {$x + $contact_gate}]}
                 gg {set x [expr {$x + $gate_gate}]}
                 cc {set x [expr {$x + $contact_contact}]}
             }
             set x [expr {$x + $extra}]
             set extra 0.0
+        }
+        if {$align} {
+            set x [expr {ceil($x / $slice::pitch - 1e-9) * $slice::pitch}]
+            set align 0
         }
         dict set column x [leaf::snap $x]
         dict set column label $label
@@ -116,7 +134,7 @@ proc row::place {list} {
         lappend columns $column
         set previous $kind
     }
-    if {$previous ne "c"} { error "the last column is not a contact column" }
+    if {$previous eq "g"} { error "the last column is a gate column" }
     return $labels
 }
 
@@ -362,6 +380,35 @@ proc row::gates {pad_levels labels} {
     }
 }
 
+# TERMINALS
+# A terminal column at the end of the row carries a Metal1 pad of one net
+# at each pad level it is given, with no device, for a pin that would have
+# no room for its site beside its gates
+proc row::terminals {pad_levels} {
+    variable columns
+    variable pad_y
+    variable pad_size
+    variable pins
+    set half [expr {$pad_size / 2.0}]
+    for {set k 0} {$k < [llength $columns]} {incr k} {
+        set column [lindex $columns $k]
+        if {[dict get $column kind] ne "t"} continue
+        set x [dict get $column x]
+        set net [dict get $column n]
+        set levels {low high}
+        if {[dict exists $pad_levels $k]} {
+            set levels [dict get $pad_levels $k]
+        }
+        # With no gate to join them, the pads of both levels are one piece
+        set ys [lmap level $levels {dict get $pad_y $level}]
+        shape metal1 $net [expr {$x - $half}] [expr {[tcl::mathfunc::min {*}$ys] - $half}] \
+            [expr {$x + $half}] [expr {[tcl::mathfunc::max {*}$ys] + $half}]
+        foreach level $levels {
+            lappend pins [list $net $k $level]
+        }
+    }
+}
+
 # A poly link runs over contact columns only, to a strap of its own net
 # that crosses the middle band or to a gate of its own net at that level
 proc row::link_target {labels k net level label} {
@@ -403,15 +450,13 @@ proc row::routes {labels routing} {
     variable columns
     variable pins
     variable tracks
-    variable pad_track
     variable pad_y
     variable reach
-    variable side_keepout
     variable space
 
-    set width [width]
     set links {}
     set landings {}
+    set drops {}
 
     # Jogs join two segments of a net with a Metal2 rise at a column
     dict for {net segments} $routing {
@@ -427,7 +472,24 @@ proc row::routes {labels routing} {
             set x [dict get [lindex $columns $k] x]
             shape metal2 $net [expr {$x - 0.10}] [expr {[dict get $tracks $low] - 0.10}] \
                 [expr {$x + 0.10}] [expr {[dict get $tracks $high] + 0.10}]
-            lappend pins [list $net $k jog:$low:$high]
+            set jog [list $net $k jog:$low:$high]
+            lappend pins $jog
+
+            # A jog on a strap of its own net takes the strap's via at an end
+            # it reaches, so that no stub of track is needed for the via
+            foreach pin $pins {
+                lassign $pin pin_net j part
+                if {$pin_net ne $net || $j != $k || $part ni {n p cross}} continue
+                foreach track [list $low $high] {
+                    if {$track ni [dict get $reach $part]} continue
+                    set y [dict get $tracks $track]
+                    cut $x $y
+                    shape metal1 $net [expr {$x - 0.11}] [expr {$y - 0.15}] [expr {$x + 0.11}] [expr {$y + 0.15}]
+                    shape metal2 $net [expr {$x - 0.15}] [expr {$y - 0.10}] [expr {$x + 0.15}] [expr {$y + 0.10}]
+                    dict lappend landings [list $net $x] $y
+                    lappend links [list $net $segment $jog] [list $net $segment $pin]
+                }
+            }
         }
     }
 
@@ -460,16 +522,11 @@ proc row::routes {labels routing} {
                     if {$track ni [lrange [split $part :] 1 2]} continue
                 } elseif {$part in {low high}} {
                     set other [expr {$part eq "low" ? "high" : "low"}]
-                    set side [expr {$track <= 3 ? "low" : "high"}]
-                    if {$part ne $side && [lsearch -index 2 -all -inline [lsearch -index 1 -all -inline -exact $pins $k] $other] ne ""} continue
+                    set side [expr {$track <= 4 ? "low" : "high"}]
+                    if {$part ne $side && [lsearch -exact $pins [list $net $k $other]] >= 0} continue
                     set pad [dict get $pad_y $part]
                     cut $x $pad
-                    if {$track == [dict get $pad_track $part]} {
-                        shape metal2 $net [expr {$x - 0.15}] [expr {$pad - 0.10}] [expr {$x + 0.15}] [expr {$pad + 0.10}]
-                    } else {
-                        set far [expr {$y > $pad ? $pad - 0.15 : $pad + 0.15}]
-                        shape metal2 $net [expr {$x - 0.10}] $far [expr {$x + 0.10}] $y
-                    }
+                    lappend drops [list $net $k $x $part $pad $y]
                 } else {
                     if {$track ni [dict get $reach $part]} continue
                     cut $x $y
@@ -492,11 +549,25 @@ proc row::routes {labels routing} {
                 set x1 [expr {$x1 - $short / 2.0}]
                 set x2 [expr {$x2 + $short / 2.0}]
             }
-            if {$track in {0 8} && ($x1 < $side_keepout || $x2 > $width - $side_keepout)} {
-                error "$net: segment $segment on a rail track runs too near a side"
-            }
             shape metal2 $net $x1 [expr {$y - 0.10}] $x2 [expr {$y + 0.10}]
         }
+    }
+
+    # A pad's via drops to its track on a wire of 0.20 um with its end
+    # 0.05 um past the cut. Where both pads of a column take a via, those
+    # ends would face each other 0.18 um apart, so the high pad's via gets a
+    # pad of 0.30 um across instead, whose edge lies 0.005 um past the cut.
+    foreach drop $drops {
+        lassign $drop net k x part pad y
+        set parts [lsort -unique [lmap other [lsearch -all -inline -index 1 -exact $drops $k] {lindex $other 3}]]
+        set both [expr {[llength $parts] == 2}]
+        if {$part eq "high" && $both} {
+            shape metal2 $net [expr {$x - 0.15}] [expr {$pad - 0.10}] [expr {$x + 0.15}] [expr {$pad + 0.10}]
+            set near [expr {$pad}]
+        } else {
+            set near [expr {$y > $pad ? $pad - 0.15 : $pad + 0.15}]
+        }
+        shape metal2 $net [expr {$x - 0.10}] [expr {min($near, $y - 0.10)}] [expr {$x + 0.10}] [expr {max($near, $y + 0.10)}]
     }
 
     # Via pads on neighbouring tracks of one strap leave a notch under the
@@ -519,6 +590,144 @@ proc row::routes {labels routing} {
 # callers draw the metal around it.
 proc row::cut {x y} {
     leaf::paint m2c [expr {$x - 0.10}] [expr {$y - 0.10}] [expr {$x + 0.10}] [expr {$y + 0.10}]
+}
+
+# PIN SITES
+# A site is a pin's Via1 point on the block's grid, at the pin's column and
+# on Metal1 track k. The column must lie on the grid. The Metal1 around the
+# cut is drawn from the pin's strap or pad. The Metal2 landing is a router's
+# and is only checked, never painted.
+proc row::site {labels net label part k} {
+    variable columns
+    variable pins
+    variable pad_y
+    variable sites
+
+    if {![dict exists $labels $label]} { error "site of $net: no column labelled $label" }
+    set index [dict get $labels $label]
+    if {$part eq "strap"} {
+        foreach candidate {cross n p} {
+            if {[lsearch -exact $pins [list $net $index $candidate]] >= 0} {
+                set part $candidate
+                break
+            }
+        }
+    }
+    if {[lsearch -exact $pins [list $net $index $part]] < 0} {
+        error "site of $net: column $label has no $part pin of $net"
+    }
+    set x [dict get [lindex $columns $index] x]
+    set steps [expr {$x / $slice::access_pitch}]
+    if {abs($steps - round($steps)) > 1e-6} {
+        error "site of $net: column $label at x $x is off the $slice::access_pitch um grid"
+    }
+    if {$k ni $slice::access_tracks} { error "site of $net: track $k takes no pin" }
+    set y [expr {$k * $slice::track_pitch}]
+
+    lassign $slice::via1_enclosure side end
+    set half [expr {$slice::via1_size / 2.0}]
+    set across [expr {$half + $side}]
+    set along [expr {$half + $end}]
+    if {$part in {low high}} {
+        set pad [dict get $pad_y $part]
+        set y1 [expr {min($y - $along, $pad)}]
+        set y2 [expr {max($y + $along, $pad)}]
+    } else {
+        lassign [pin_box $labels $label $part] - bottom - top
+        if {$y < $bottom || $y > $top} {
+            error "site of $net: track $k misses the $part strap of column $label"
+        }
+        set y1 [expr {$y - $along}]
+        set y2 [expr {$y + $along}]
+    }
+    shape metal1 $net [expr {$x - $across}] $y1 [expr {$x + $across}] $y2
+    lappend sites [list $net $x $y]
+}
+
+# Each site's landing must clear the band and every Metal2 shape of the
+# cell, its own net's included, because the LEF gives those as obstruction
+proc row::landing_faults {} {
+    variable sites
+    variable shapes
+    lassign $slice::landing width length
+    set low $slice::rail_band
+    set high [expr {$slice::height - $slice::rail_band}]
+    set faults {}
+    foreach site $sites {
+        lassign $site net x y
+        set x1 [expr {$x - $width / 2.0}]
+        set x2 [expr {$x + $width / 2.0}]
+        set y1 [expr {$y - $length / 2.0}]
+        set y2 [expr {$y + $length / 2.0}]
+        if {$y1 < $low - 1e-6 || $y2 > $high + 1e-6} {
+            lappend faults [format "landing of %s at x %.2f y %.2f reaches the rail band" $net $x $y]
+        }
+        foreach shape $shapes {
+            lassign $shape layer other bx1 by1 bx2 by2
+            if {$layer ne "metal2"} continue
+            set dx [expr {max(0.0, max($x1, $bx1) - min($x2, $bx2))}]
+            set dy [expr {max(0.0, max($y1, $by1) - min($y2, $by2))}]
+            if {hypot($dx, $dy) < $slice::metal2_space - 1e-6} {
+                lappend faults [format "landing of %s at x %.2f y %.2f is %.3f from Metal2 of %s" \
+                    $net $x $y [expr {hypot($dx, $dy)}] $other]
+            }
+        }
+    }
+    return $faults
+}
+
+proc row::band_faults {} {
+    variable shapes
+    set low $slice::rail_band
+    set high [expr {$slice::height - $slice::rail_band}]
+    set faults {}
+    foreach shape $shapes {
+        lassign $shape layer net x1 y1 x2 y2
+        if {$layer ni $slice::band_layers} continue
+        if {$y1 < $low - 1e-6 || $y2 > $high + 1e-6} {
+            lappend faults [format "%s of %s at x %.2f to %.2f reaches the rail band" $layer $net $x1 $x2]
+        }
+    }
+    return $faults
+}
+
+# METAL2 BUDGET
+# Tracks taken at x by any Metal2 shape, and the most taken at any x and
+# beside any site, where the landing and its space also count
+proc row::taken {x1 x2} {
+    variable shapes
+    variable tracks
+    set count 0
+    dict for {track y} $tracks {
+        foreach shape $shapes {
+            lassign $shape layer net bx1 by1 bx2 by2
+            if {$layer eq "metal2" && $bx2 > $x1 && $bx1 < $x2 && $by1 < $y && $by2 > $y} {
+                incr count
+                break
+            }
+        }
+    }
+    return $count
+}
+
+proc row::budget {} {
+    variable shapes
+    variable sites
+    set most 0
+    foreach shape $shapes {
+        lassign $shape layer net x1 y1 x2 y2
+        if {$layer ne "metal2"} continue
+        foreach x [list $x1 $x2] {
+            set most [expr {max($most, [taken [expr {$x - 1e-3}] [expr {$x + 1e-3}]])}]
+        }
+    }
+    set beside 0
+    set reach [expr {[lindex $slice::landing 0] / 2.0 + $slice::metal2_space}]
+    foreach site $sites {
+        set x [lindex $site 1]
+        set beside [expr {max($beside, [taken [expr {$x - $reach}] [expr {$x + $reach}]])}]
+    }
+    return [list $most $beside]
 }
 
 # CONNECTIVITY
@@ -595,10 +804,15 @@ proc row::clashes {} {
         lassign [lindex $shapes $a] layer net ax1 ay1 ax2 ay2
         for {set b [expr {$a + 1}]} {$b < $count} {incr b} {
             lassign [lindex $shapes $b] other_layer other bx1 by1 bx2 by2
-            if {$other_layer ne $layer || $other eq $net} continue
+            if {$other_layer ne $layer} continue
             set dx [expr {max(0.0, max($ax1, $bx1) - min($ax2, $bx2))}]
             set dy [expr {max(0.0, max($ay1, $by1) - min($ay2, $by2))}]
             set gap [expr {hypot($dx, $dy)}]
+
+            # Shapes of one net that neither touch nor keep the space leave
+            # a notch, which the kit's deck takes as a space fault too,
+            # unless a third shape of the net fills the gap between them
+            if {$other eq $net && ($gap < 1e-6 || [bridged $a $b])} continue
             if {$gap < [dict get $space $layer] - 1e-6} {
                 lappend faults [format "%s: %s and %s %.3f apart near x %.2f y %.2f" \
                     $layer $net $other $gap [expr {max($ax1, $bx1)}] [expr {max($ay1, $by1)}]]
@@ -606,6 +820,26 @@ proc row::clashes {} {
         }
     }
     return $faults
+}
+
+proc row::bridged {a b} {
+    variable shapes
+    lassign [lindex $shapes $a] layer net ax1 ay1 ax2 ay2
+    lassign [lindex $shapes $b] - - bx1 by1 bx2 by2
+    set gx1 [expr {min(max($ax1, $bx1), min($ax2, $bx2))}]
+    set gx2 [expr {max(max($ax1, $bx1), min($ax2, $bx2))}]
+    set gy1 [expr {min(max($ay1, $by1), min($ay2, $by2))}]
+    set gy2 [expr {max(max($ay1, $by1), min($ay2, $by2))}]
+    set index 0
+    foreach shape $shapes {
+        lassign $shape other_layer other cx1 cy1 cx2 cy2
+        if {$index != $a && $index != $b && $other_layer eq $layer && $other eq $net
+                && $cx1 <= $gx1 + 1e-6 && $cx2 >= $gx2 - 1e-6 && $cy1 <= $gy1 + 1e-6 && $cy2 >= $gy2 - 1e-6} {
+            return 1
+        }
+        incr index
+    }
+    return 0
 }
 
 # The M1 shape of a pin, for ports and labels
@@ -640,15 +874,19 @@ proc row::pin_box {labels label part} {
 # CELL
 # Draws the rows, routes them, runs the own checks and paints the metal.
 # pad_levels gives, by column label, the pad levels of a shared gate, or a
-# linked level of a split gate that also gets a pad. Returns the labels and
+# linked level of a split gate that also gets a pad. pin_sites lists
+# {net label part track} of each pin's Via1 site, where part is low, high
+# or strap. Returns the labels and
 # the cell width.
-proc row::draw {list routing {pad_levels {}}} {
+proc row::draw {list routing {pad_levels {}} {pin_sites {}}} {
     variable shapes
     variable pins
     variable bonds
+    variable sites
     set shapes {}
     set pins {}
     set bonds {}
+    set sites {}
 
     set labels [place $list]
     set width [width]
@@ -666,9 +904,14 @@ proc row::draw {list routing {pad_levels {}}} {
     diffusion
     straps
     gates $levels $labels
+    terminals $levels
     set links [routes $labels $routing]
+    foreach site $pin_sites {
+        if {[llength $site] != 4} { error "site '$site' is not {net label part track}" }
+        site $labels {*}$site
+    }
 
-    set faults [concat [connected $links] [clashes]]
+    set faults [concat [connected $links] [clashes] [band_faults] [landing_faults]]
     if {[llength $faults] > 0} {
         error "row: [llength $faults] faults\n[join $faults \n]"
     }

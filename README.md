@@ -38,6 +38,7 @@ The project is judged by `signoff run signoff/zexbar.toml`. Only a last line of 
 | Netgen, KLayout | called by signoff for LVS and the kit's DRC deck |
 | ngspice | characterisation with the kit's PSP models |
 | Yosys, Icarus Verilog | Liberty and Verilog checks |
+| OpenROAD | the routed pin-access test of the row cells among kit cells |
 | tclsh with tcllib | the generator, the characteriser and the unit tests |
 
 The kit is read from `$PDK_ROOT/ihp-sg13g2` (PDK=ihp-sg13g2).
