@@ -7,18 +7,22 @@ foreach file [lsort [glob [file join $root layout lib *.tcl]]] {
 leaf::build zx_sedfr_dice_1 {
 
     # COLUMNS
-    # From the left: the pre-multiplexer, the two hold-select NOR2s with
-    # their EN gates joined in poly, copy 2 and copy 1 of the multiplexer
-    # with their load and hold inverters, the Q_N inverter, the slave ring,
-    # the Q inverter, the reset pull-ups, master write and clocks of side 1,
-    # the master ring, the writes and clocks of side 2, its reset pull-ups
-    # and a CLK terminal. Each align puts a pin's column on the 0.48 um grid
-    # of its site. Each ring is two halves of two nodes 1.40 um apart.
+    # From the left: a terminal for EN, the pre-multiplexer, the hold-select
+    # NOR2, load inverter, multiplexer and hold inverter of copy 2, the same
+    # stages of copy 1, the Q_N inverter, the slave ring, the Q inverter, the
+    # reset pull-ups, master write, clocks and slave write of side 1, the
+    # master ring, the slave write, clocks, master write and reset pull-ups
+    # of side 2, and a terminal for CLK. Each align puts a pin's column on
+    # the 0.48 um grid of its site. The gap before r1a keeps s0 3.0 um from
+    # s2, and the one beside p6 lets it take a pad at the high level.
     set columns {
-        {p7 c VSS VDD}
-        {p6 g SE SE 0.42 0.64}
-        {p5 c se_b se_b}
         {. align}
+        {ek t EN}
+        {p7 c VSS VDD}
+        {. align}
+        {p6 g SE SE 0.42 0.64}
+        {. gap 0.02}
+        {p5 c se_b se_b}
         {p4 c SI SI}
         {p3 g SE se_b 0.42 0.64 {high p5 low p6}}
         {p2 c data data}
@@ -26,17 +30,10 @@ leaf::build zx_sedfr_dice_1 {
         {. align}
         {p0 c D D}
         {a2 c sel2 VDD}
-        {. align}
         {b2 g SE SE 0.42 0.84}
         {x2 c VSS nor2}
-        {n2 g EN EN 0.42 0.84 {low n1}}
+        {n2 g EN EN 0.42 0.84}
         {z2 c sel2 sel2}
-        {z1 c sel1 sel1}
-        {. align}
-        {n1 g EN EN 0.42 0.84}
-        {x1 c VSS nor1}
-        {b1 g SE SE 0.42 0.84}
-        {a1 c sel1 VDD}
         {l2a c VSS VDD}
         {l2b g sel2 sel2 0.42 0.64}
         {l2c c load2 load2}
@@ -47,6 +44,12 @@ leaf::build zx_sedfr_dice_1 {
         {h2c c hold2 hold2}
         {h2b g s2 s2 0.42 0.64}
         {h2a c VSS VDD}
+        {a1 c sel1 VDD}
+        {b1 g SE SE 0.42 0.84}
+        {x1 c VSS nor1}
+        {n1 g EN EN 0.42 0.84}
+        {z1 c sel1 sel1}
+        {l1a c VSS VDD}
         {l1b g sel1 sel1 0.42 0.64}
         {l1c c load1 load1}
         {t1d c data data}
@@ -67,7 +70,7 @@ leaf::build zx_sedfr_dice_1 {
         {. gap 0.05}
         {e4 g s2 s0 0.20 0.30 {high e2}}
         {e5 c VSS VDD}
-        {. gap 0.89}
+        {. gap 0.69}
         {f0 c VSS VDD}
         {f1 g s3 s1 0.20 0.30 {low f3}}
         {. gap 0.05}
@@ -79,6 +82,7 @@ leaf::build zx_sedfr_dice_1 {
         {q1 g s2 s2 0.74 1.12}
         {. align}
         {q0 c Q Q}
+        {. gap 0.45}
         {r1a c - s0}
         {r1b g - RESET_B1 0 1.12 {high r1d}}
         {r1c c - VDD}
@@ -108,7 +112,7 @@ leaf::build zx_sedfr_dice_1 {
         {. gap 0.05}
         {c4 g m2 m0 0.20 0.30 {high c2}}
         {c5 c VSS VDD}
-        {. gap 0.89}
+        {. gap 0.69}
         {d0 c VSS VDD}
         {d1 g m3 m1 0.20 0.30 {low d3}}
         {. gap 0.05}
@@ -135,10 +139,8 @@ leaf::build zx_sedfr_dice_1 {
         {r2a c - s2}
         {r2b g - RESET_B2 0 1.12 {high r2d}}
         {r2c c - VDD}
-        {. align}
         {r2d g - RESET_B2 0 1.12}
         {r2e c - m2}
-        {. align}
         {ck t CLK}
     }
 
@@ -147,39 +149,43 @@ leaf::build zx_sedfr_dice_1 {
     # the writes share the tracks over the rings with the ring connections,
     # so several change track on a jog.
     set routing {
-        CLK {{3 g2m ck} {4 k2b k2t} {5 k2t g2m} {6 k1a c0} {7 c0 k2b} {jog c0 6 7} {jog k2b 4 7} {jog k2t 4 5} {jog g2m 3 5}}
-        SE {{4 a2 x2} {8 p6 a2} {8 x2 b1} {jog a2 4 8} {jog x2 4 8}}
-        clk_b1 {{3 k1e k1d} {jog k1s 3 5}}
-        clk_b2 {{3 k2s k2e} {6 k2d k2s} {jog k2s 3 6}}
-        data {{1 p2 l2c} {1 t2b t1d} {2 l2c t2b} {jog p2 1 2} {jog l2c 1 2} {jog t2b 1 2} {jog t1d 1 2}}
-        load1 {{4 l1c t1c} {5 t1c t1a} {jog t1c 4 5}}
-        load2 {{4 l2c t2c} {5 t2c t2a} {jog t2c 4 5}}
-        m0 {{2 g1m d3} {4 d3 d4} {6 r1e g1m} {jog d3 2 4}}
+        CLK {{1 r2b ck} {3 g2a r2b} {5 k2s g2a} {6 k1a w1b} {7 w1b k2s} {jog w1b 6 7} {jog k2s 5 7} {jog g2a 3 5} {jog r2b 1 3}}
+        EN {{1 ek n1}}
+        SE {{2 l2a h2a} {3 p6 p2} {3 h2a b1} {6 p2 l2a} {jog p2 3 6} {jog l2a 2 6} {jog h2a 2 3}}
+        clk_b1 {{3 k1e k1s} {4 k1s k1d} {jog k1s 3 4}}
+        clk_b2 {{3 k2s k2e} {4 k2d k2s} {jog k2s 3 4}}
+        data {{6 l2c h2a} {7 p2 a2} {7 h2a t1d} {8 a2 l2c} {jog a2 7 8} {jog l2c 6 8} {jog h2a 6 7}}
+        load1 {{5 l1c t1a}}
+        load2 {{5 l2c t2a}}
+        m0 {{2 k1f d4} {6 r1e k1f} {jog k1f 2 6}}
         m1 {{3 w1b c3} {5 c3 d1}}
-        m2 {{2 k2c g2m} {3 c4 d2} {3 d5 k2c} {4 g2c r2e} {5 d2 d5} {7 g2m g2c} {jog d5 3 5} {jog k2c 2 3} {jog g2c 4 7}}
-        m3 {{4 c1 c2} {6 c2 w2b} {jog c2 4 6}}
-        mux1 {{1 t1b g1c} {2 g1c g1b} {jog t1b 1 2} {jog g1c 1 2}}
-        mux2 {{5 h1b h1a} {6 k2f g2b} {7 t2b h1b} {8 h1a k2f} {jog h1b 5 7} {jog h1a 5 8} {jog k2f 6 8}}
+        m2 {{2 k2c g2m} {3 c4 d2} {3 d5 w2s} {5 d2 d5} {6 w2s k2c} {7 g2m r2e} {jog d5 3 5} {jog w2s 3 6} {jog k2c 2 6}}
+        m3 {{6 c1 w2b}}
+        mux1 {{1 t1b g1b} {jog t1b 1 2}}
+        mux2 {{6 k2f g2b} {7 k2e k2f} {8 t2b k2e} {jog t2b 7 8} {jog k2e 7 8} {jog k2f 6 7}}
         s0 {{3 h1b e2} {7 e2 w1s}}
         s1 {{6 o1 f1}}
-        s2 {{1 g1a r2a} {2 h1c r1e} {5 h2b h2a} {5 r1e g1a} {6 h2a h1c} {jog h2a 5 6} {jog h1c 2 6} {jog r1e 2 5} {jog g1a 1 5} {jog w2s 1 2} {jog r2a 1 2}}
+        s2 {{1 g1m g2b} {2 h1c r1e} {2 g2b r2a} {4 h2b a1} {5 r1e g1m} {6 a1 h1c} {jog a1 4 6} {jog h1c 2 6} {jog r1e 2 5} {jog g1m 1 5} {jog w2s 1 2} {jog g2b 1 2}}
         s3 {{3 e5 f3} {5 e1 e5} {jog e5 3 5}}
-        se_b {{3 p2 p1} {6 p5 p2} {jog p2 3 6}}
-        sel1 {{2 h2c l1c} {3 z1 a1} {3 l1c t1a} {6 a1 h2c} {jog a1 3 6} {jog h2c 2 6} {jog l1c 2 3}}
-        sel2 {{2 a2 l2a} {3 l2b t2a} {5 l2a l2b} {jog l2a 2 5} {jog l2b 3 5}}
+        se_b {{2 p5 p1}}
+        sel1 {{2 a1 x1} {3 t1d t1a} {4 z1 t1d} {5 x1 z1} {jog x1 2 5} {jog t1d 3 4}}
+        sel2 {{2 a2 x2} {3 t2c t2a} {4 l2b t2c} {5 x2 z2} {7 z2 l2b} {jog x2 2 5} {jog l2b 4 7} {jog t2c 3 4}}
     }
     # PAD LEVELS
     # Gates beside a contact that a poly link ends on take their pad at the
     # other level, so that pad and link keep the poly space
     set pad_levels {
-        p6 {low}
-        b2 {high low}
-        b1 {high}
+        ek {high low}
+        n2 {low}
+        n1 {low}
+        p6 {high low}
+        b2 {high}
+        b1 {low}
         l2b {high}
-        l1b {high}
         g2b {high}
-        h2b {high}
+        h2b {low}
         q1 {low}
+        l1b {high}
         g1b {low}
         h1b {low}
         o1 {high}
@@ -192,7 +198,6 @@ leaf::build zx_sedfr_dice_1 {
         w2b {high}
         k2d {high}
         k2e {low}
-        n1 {high}
     }
     # PIN SITES
     # Each site also leaves room on one side for the Metal2 patch of 0.72 um
@@ -200,14 +205,14 @@ leaf::build zx_sedfr_dice_1 {
     # which the centred landing of the rule does not cover
     set sites {
         {D p0 strap 3}
-        {SI p4 strap 3}
-        {SE b2 high 7}
-        {EN n1 high 6}
-        {Q q0 strap 4}
+        {SI p4 strap 5 -0.030}
+        {SE p6 high 6}
+        {EN ek high 6}
+        {Q q0 strap 5}
         {Q_N o0 strap 5}
-        {RESET_B1 r1d high 4}
-        {RESET_B2 r2d high 6}
-        {CLK ck high 7}
+        {RESET_B1 r1d high 5}
+        {RESET_B2 r2d high 5 -0.040}
+        {CLK ck high 6}
     }
 
     # CELL
@@ -224,8 +229,8 @@ leaf::build zx_sedfr_dice_1 {
     foreach {name direction label part} {
         CLK input ck high
         D input p0 strap
-        EN input n1 high
-        SE input b2 high
+        EN input ek high
+        SE input p6 high
         SI input p4 strap
         RESET_B1 input r1d high
         RESET_B2 input r2d high

@@ -67,7 +67,7 @@ test row-place-5 {a gate narrower than a device fails} -body {
 
 test row-place-6 {a cell must start with a contact column} -body {
     row::place {{b g A A 0.42 0.64} {c c Y Y}}
-} -returnCodes error -match glob -result {*first column is not a contact column*}
+} -returnCodes error -match glob -result {*first column is neither a contact nor a terminal column*}
 
 test row-place-7 {a label used twice fails} -body {
     row::place {{a c VSS VDD} {a g A A 0.42 0.64} {c c Y Y}}
@@ -191,9 +191,14 @@ test row-terminal-1 {a terminal at the end of the row carries a pad on each leve
     lsearch -all -inline -index 1 $row::pins 3
 } {{A 3 low}}
 
-test row-terminal-2 {a terminal before another column fails} -body {
+test row-terminal-2 {a terminal inside the row fails} -body {
     row::place {{a0 c VSS VDD} {t0 t A} {a2 c Y Y}}
-} -returnCodes error -match glob -result {*terminal column t0 is not the last column*}
+} -returnCodes error -match glob -result {*terminal column t0 is neither the first nor the last column*}
+
+test row-terminal-3 {a terminal may start the row} {
+    row::place {{t0 t A} {a0 c VSS VDD} {a1 g A A 0.42 0.64} {a2 c Y Y}}
+    lmap column $row::columns {dict get $column x}
+} {0.300 0.760 1.220 1.680}
 
 # GRID, BAND AND PIN SITES
 test row-align-1 {align moves the next column up to the next site} {
@@ -236,6 +241,15 @@ test row-site-3 {a site on a track outside 2 to 7 fails} -body {
 test row-site-4 {a site on a net the column does not carry fails} -body {
     row::draw $site_columns $site_routing {} {{A a2 strap 4}}
 } -returnCodes error -match glob -result {*column a2 has no * pin of A*}
+
+test row-site-5 {a site 0.05 um off its column reaches the grid on a widened tab} {
+    row::draw {{a0 c VSS VDD} {a1 g A A 0.42 0.64} {. gap 0.27} {a2 c Y Y} {a3 g B B 0.42 0.64} {a4 c VSS VDD}} {} {} {{Y a2 strap 4 -0.05}}
+    set row::sites
+} {{Y 1.440 1.68}}
+
+test row-site-6 {an offset past 0.05 um fails} -body {
+    row::draw {{a0 c VSS VDD} {a1 g A A 0.42 0.64} {. gap 0.28} {a2 c Y Y} {a3 g B B 0.42 0.64} {a4 c VSS VDD}} {} {} {{Y a2 strap 4 -0.06}}
+} -returnCodes error -match glob -result {*offset '-0.06' is not a number within 0.05 um*}
 
 test row-landing-1 {Metal2 0.21 from a landing passes and 0.205 fails} {
     set row::sites {{Y 0.96 1.68}}

@@ -110,11 +110,12 @@ proc row::place {list} {
         }
 
         if {$previous eq ""} {
-            if {$kind ne "c"} { error "the first column is not a contact column" }
-        } elseif {$previous eq "t"} {
-            error "terminal column [dict get [lindex $columns end] label] is not the last column"
+            if {$kind ni {c t}} { error "the first column is neither a contact nor a terminal column" }
         } else {
-            switch -- $previous[string map {t g} $kind] {
+            if {$previous eq "t" && [llength $columns] > 1} {
+                error "terminal column [dict get [lindex $columns end] label] is neither the first nor the last column"
+            }
+            switch -- [string map {t g} $previous$kind] {
                 cg - gc {set x [expr {$x + $contact_gate}]}
                 gg {set x [expr {$x + $gate_gate}]}
                 cc {set x [expr {$x + $contact_contact}]}
@@ -381,7 +382,7 @@ proc row::gates {pad_levels labels} {
 }
 
 # TERMINALS
-# A terminal column at the end of the row carries a Metal1 pad of one net
+# A terminal column at either end of the row carries a Metal1 pad of one net
 # at each pad level it is given, with no device, for a pin that would have
 # no room for its site beside its gates
 proc row::terminals {pad_levels} {
@@ -597,7 +598,7 @@ proc row::cut {x y} {
 # on Metal1 track k. The column must lie on the grid. The Metal1 around the
 # cut is drawn from the pin's strap or pad. The Metal2 landing is a router's
 # and is only checked, never painted.
-proc row::site {labels net label part k} {
+proc row::site {labels net label part k {offset 0}} {
     variable columns
     variable pins
     variable pad_y
@@ -616,7 +617,11 @@ proc row::site {labels net label part k} {
     if {[lsearch -exact $pins [list $net $index $part]] < 0} {
         error "site of $net: column $label has no $part pin of $net"
     }
-    set x [dict get [lindex $columns $index] x]
+    set column_x [dict get [lindex $columns $index] x]
+    if {![string is double -strict $offset] || abs($offset) > 0.05 + 1e-9} {
+        error "site of $net: offset '$offset' is not a number within 0.05 um"
+    }
+    set x [leaf::snap [expr {$column_x + $offset}]]
     set steps [expr {$x / $slice::access_pitch}]
     if {abs($steps - round($steps)) > 1e-6} {
         error "site of $net: column $label at x $x is off the $slice::access_pitch um grid"
@@ -633,14 +638,14 @@ proc row::site {labels net label part k} {
         set y1 [expr {min($y - $along, $pad)}]
         set y2 [expr {max($y + $along, $pad)}]
     } else {
-        lassign [pin_box $labels $label $part] - bottom - top
+        lassign [pin_box $labels $label $part] left bottom right top
         if {$y < $bottom || $y > $top} {
             error "site of $net: track $k misses the $part strap of column $label"
         }
         set y1 [expr {$y - $along}]
         set y2 [expr {$y + $along}]
     }
-    shape metal1 $net [expr {$x - $across}] $y1 [expr {$x + $across}] $y2
+    shape metal1 $net [expr {min($x, $column_x) - $across}] $y1 [expr {max($x, $column_x) + $across}] $y2
     lappend sites [list $net $x $y]
 }
 
@@ -875,8 +880,9 @@ proc row::pin_box {labels label part} {
 # Draws the rows, routes them, runs the own checks and paints the metal.
 # pad_levels gives, by column label, the pad levels of a shared gate, or a
 # linked level of a split gate that also gets a pad. pin_sites lists
-# {net label part track} of each pin's Via1 site, where part is low, high
-# or strap. Returns the labels and
+# {net label part track ?offset?} of each pin's Via1 site, where part is
+# low, high or strap, and offset moves the site off its column by up to
+# 0.05 um onto the grid. Returns the labels and
 # the cell width.
 proc row::draw {list routing {pad_levels {}} {pin_sites {}}} {
     variable shapes
@@ -907,7 +913,7 @@ proc row::draw {list routing {pad_levels {}} {pin_sites {}}} {
     terminals $levels
     set links [routes $labels $routing]
     foreach site $pin_sites {
-        if {[llength $site] != 4} { error "site '$site' is not {net label part track}" }
+        if {[llength $site] ni {4 5}} { error "site '$site' is not {net label part track ?offset?}" }
         site $labels {*}$site
     }
 
