@@ -558,7 +558,7 @@ A is a row line, not a logic input. The cell's sign-off entry gives it the level
 
 Two figures need care:
 
-- A has a static path to the sense node while enabled and to VSS through the pull-down while disabled. The characteriser takes the static current out of the charge as a straight line in the pin's voltage between its two settled values, which is exact for a resistive path. With EN high the source current is the amplifier's transresistance current and holds no capacitance, so A's capacitance comes from the runs with EN low. It is 18.5 fF at tt.
+- A has a static path to the sense node while enabled and to VSS through the pull-down while disabled. The characteriser takes the static current out of the charge as a straight line in the pin's voltage between its two settled values, which is exact for a resistive path. With EN high the source current is the amplifier's transresistance current and holds no capacitance, so A's capacitance comes from the runs with EN low. It is 18.6 fF at tt.
 - Leakage counts every source above 0 V. With EN high and A held at a level, the inverter conducts and the feedback gate carries current from the source, 74 to 88 uW at tt. This is the cell's static power in an enabled row. With EN low and A held at a level the pull-down draws from the source. In the macro the line is then left to the pull-down, and the cell draws only leakage.
 
 The Verilog model is Y = A & EN, which gives X for a floating line (A = z) on an enabled row.

@@ -463,6 +463,12 @@ test strike-deck-resets {each reset pin on a kit buffer, loaded by 19 more pins 
         [lsearch -inline -glob [strike_circuit] {cload_reset_b1 *}]
 } {{xdrive_reset_b1 reset_b1 reset_b1_in vdd vss sg13g2_buf_1} {cload_reset_b1 reset_b1 0 1.45e-13}}
 
+test strike-deck-stop {the stop time of a run keeps the digits the judge reads it at} {
+    set stop 3.583594e-09
+    regexp {^tran \S+ (\S+) } [lindex [strike::run_lines ref_0_edge $stop {v(q)}] 0] -> written
+    expr {abs($written - $stop) < 1e-18}
+} 1
+
 # COMMAND
 # Runs the bench as signoff does, with only the given SIGNOFF variables set,
 # and gives its exit code and whether its message matches

@@ -33,22 +33,22 @@ module zx_sedfr_dice_1 (CLK, D, EN, SE, SI, RESET_B1, RESET_B2, Q, Q_N);
   assign Q_N = ~state;
 
   specify
-    (posedge CLK => (Q : 1'bx)) = (0.3460, 0.5163);
-    (negedge RESET_B1 => (Q : 1'b0)) = (0.2968, 0.2968);
-    (negedge RESET_B2 => (Q : 1'b0)) = (0.2968, 0.2968);
-    (posedge CLK => (Q_N : 1'bx)) = (0.6226, 0.4325);
-    (negedge RESET_B1 => (Q_N : 1'b1)) = (0.3868, 0.3868);
-    (negedge RESET_B2 => (Q_N : 1'b1)) = (0.3868, 0.3868);
+    (posedge CLK => (Q : 1'bx)) = (0.3772, 0.5761);
+    (negedge RESET_B1 => (Q : 1'b0)) = (0.3022, 0.3022);
+    (negedge RESET_B2 => (Q : 1'b0)) = (0.3022, 0.3022);
+    (posedge CLK => (Q_N : 1'bx)) = (0.6988, 0.4700);
+    (negedge RESET_B1 => (Q_N : 1'b1)) = (0.4041, 0.4041);
+    (negedge RESET_B2 => (Q_N : 1'b1)) = (0.4041, 0.4041);
 
-    $width(posedge CLK, 0.4357);
-    $width(negedge CLK, 0.4628);
-    $setuphold(posedge CLK, D, 0.6186, -0.3617);
-    $setuphold(posedge CLK, EN, 0.6684, -0.4105);
-    $setuphold(posedge CLK, SE, 0.6771, -0.4086);
-    $setuphold(posedge CLK, SI, 0.6137, -0.3656);
-    $recrem(posedge RESET_B1, posedge CLK, 0.1166, -0.0570);
-    $width(negedge RESET_B1, 0.2607);
-    $recrem(posedge RESET_B2, posedge CLK, 0.1166, -0.0570);
-    $width(negedge RESET_B2, 0.2607);
+    $width(posedge CLK, 0.5034);
+    $width(negedge CLK, 0.4493);
+    $setuphold(posedge CLK, D, 0.6244, -0.3783);
+    $setuphold(posedge CLK, EN, 0.6850, -0.4242);
+    $setuphold(posedge CLK, SE, 0.6918, -0.4262);
+    $setuphold(posedge CLK, SI, 0.6205, -0.3812);
+    $recrem(posedge RESET_B1, posedge CLK, 0.0971, -0.0521);
+    $width(negedge RESET_B1, 0.2646);
+    $recrem(posedge RESET_B2, posedge CLK, 0.0971, -0.0521);
+    $width(negedge RESET_B2, 0.2646);
   endspecify
 endmodule

@@ -10,7 +10,7 @@ module zx_tia_1 (A, EN, Y);
   assign Y = A & EN;
 
   specify
-    (A => Y) = (0.1956, 0.1575);
-    (EN => Y) = (0.2198, 0.1409);
+    (A => Y) = (0.1963, 0.1581);
+    (EN => Y) = (0.2222, 0.1447);
   endspecify
 endmodule

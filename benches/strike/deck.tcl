@@ -135,10 +135,11 @@ namespace eval strike {
         return [join [lmap name $names {format "v(%s)" [node $facts $name]}] { }]
     }
 
+    # The stop time keeps every digit, because the judge reads the run at it
     proc run_lines {name stop vectors} {
         variable tmax
         return [list \
-            "tran 1e-12 [format %.6g $stop] 0 $tmax" \
+            "tran 1e-12 [format %.15g $stop] 0 $tmax" \
             "wrdata $name.txt $vectors" \
             "let steps = length(time)" \
             "echo \"$name.steps = \$&steps\"" \

@@ -6,14 +6,14 @@ Every view is rebuilt by make: Magic layouts and GDS, LEF, Liberty from our own 
 
 ## Status
 
-The slice template, the crosspoint cell zx_xpt_1, the sense amplifier zx_tia_1, the tap cell zx_tap_1 and the hardened flip-flop zx_sedfr_dice_1 are built, with the amp_dc threshold bench and the strike bench. The flip-flop has its layout, node file, Liberty at both corners from the sequential characterisation, a Verilog model with its timing checks, and the single-net strikes of row upset_single with the cut-interlock fault. Every other cell, study and fault of the plan is listed in signoff/pending, a row each with its reason, and so is every figure that is not met yet.
+The slice template, the crosspoint cell zx_xpt_1, the sense amplifier zx_tia_1, the tap cell zx_tap_1 and the hardened flip-flop zx_sedfr_dice_1 are built, with the amp_dc threshold bench and the strike bench. The flip-flop has its layout, node file, Liberty at both corners from the sequential characterisation, a Verilog model with its timing checks, and the single-net strikes of row upset_single with the cut-interlock fault. Every signal pin of the four cells has a Via1 site on the block's grid, which a project check reads from the LEFs, and a routed test in OpenROAD wires each row cell's pins among kit cells. Every other cell, study and fault of the plan is listed in signoff/pending, a row each with its reason, and so is every figure that is not met yet.
 
 | cell | function | size |
 |---|---|---|
 | zx_xpt_1 | crosspoint tri-state inverter, Z = !A when EN = 1 and EN_B = 0, else high impedance | 5 sites, 2.40 x 3.78 um |
 | zx_tia_1 | swing-limited sense amplifier with standby, Y = A & EN | 12 sites, 5.76 x 3.78 um |
 | zx_tap_1 | slice tap and end cell with closed tie rings | 3 sites, 1.44 x 3.78 um |
-| zx_sedfr_dice_1 | scan flip-flop with enable and two reset pins, stored in two DICE latches | 108 sites, 51.84 x 3.78 um |
+| zx_sedfr_dice_1 | scan flip-flop with enable and two reset pins, stored in two DICE latches | 113 sites, 54.24 x 3.78 um |
 
 The notes in doc/ give the crosspoint's sizing and layout, the flip-flop's circuit, layout and reset check, the sense amplifier's threshold and feedback gate studies, the characteriser with its constraint search and its cross-checks, the strike bench, and the design review with the test or run that covers each finding.
 
