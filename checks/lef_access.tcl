@@ -1,4 +1,5 @@
 source [file join [file dirname [file dirname [file normalize [info script]]]] template slice.tcl]
+source [file join [file dirname [file dirname [file normalize [info script]]]] layout lib lef_pins.tcl]
 
 namespace eval lef_access {
     variable metals {Metal1 Metal2 Metal3 Metal4 Metal5 TopMetal1 TopMetal2}
@@ -270,16 +271,7 @@ proc lef_access::rect {where words} {
     if {[lindex $words 1] eq "MASK" && [string is integer -strict [lindex $words 2]]} {
         set words [lreplace $words 1 2]
     }
-    set corners [lrange $words 1 4]
-    if {[llength $words] != 6 || [lindex $words 5] ne ";"} {
-        error "$where: '[join $words]' is not understood"
-    }
-    foreach value $corners {
-        if {![string is double -strict $value]} {
-            error "$where: '[join $words]' is not understood"
-        }
-    }
-    lassign $corners x1 y1 x2 y2
+    lassign [lef_pins::rect_line $where $words] x1 y1 x2 y2
     return [list [expr {min($x1, $x2)}] [expr {min($y1, $y2)}] \
         [expr {max($x1, $x2)}] [expr {max($y1, $y2)}]]
 }

@@ -107,7 +107,7 @@ These cases were raised by reading the plan. The parts they concern are built in
    * - C1
      - One strike on the driver of the single RESET_B net dips it low, and both reset drivers of every hardened cell then clear the whole map at once.
      - The two reset (set) drivers of a hardened cell take separate pins, fed by separately buffered nets through macro and block, and the strike bench strikes each such net with its real driver and load.
-     - zx_sedfr_dice_1 carries the cell's part: RESET_B1 and RESET_B2 each gate a pair of pull-ups on one write node of each latch (cells/zx_sedfr_dice_1.cdl, matched by LVS). doc/zx_sedfr_dice_1_reset.sp shows on the extracted cell at the slow corner that a 200 ps pulse on one pin keeps both stored values and that both pins clear the cell. The strike bench strikes each reset net at the output of its sg13g2_buf_1, loaded by 20 reset pins and 50 fF of wire, with the other net high, in both holding phases and at three edge times: the net dips to 0.43 V at tt and 0.23 V at ss, and no strike flips the cell (row upset_single, doc/strike.rst). The block's buffering is not built yet.
+     - zx_sedfr_dice_1 carries the cell's part: RESET_B1 and RESET_B2 each gate a pair of pull-ups on one write node of each latch (cells/zx_sedfr_dice_1.cdl, matched by LVS). doc/zx_sedfr_dice_1_reset.sp shows on the extracted cell at the slow corner that a 200 ps pulse on one pin keeps both stored values and that both pins clear the cell. The strike bench strikes each reset net at the output of its sg13g2_buf_1, loaded by 20 reset pins and 50 fF of wire, with the other net high, in both holding phases and at three edge times: the net dips to 0.46 V at tt and 0.23 V at ss, and no strike flips the cell (row upset_single, doc/strike.rst). The block's buffering is not built yet.
    * - C2
      - With both multiplexer copies fed back from the single Q net, a strike on Q or on the slave node behind it just before an edge writes the wrong value into both master write nodes.
      - Each multiplexer copy is fed back from a different same-value slave node through its own buffer, and Q, Q_N and every storage node are struck across the rising edge too.
@@ -137,7 +137,7 @@ The fixes were reviewed once more on a sketch of the hardened flip-flop, and fou
    * - D1
      - The widened strike and pair benches overran the sign-off budget.
      - Pairs from a cone analysis, edge strikes on the write path, Q and Q_N at three times, bisection only after a 400 fC strike flips a node, one ngspice process per cell and corner, and a budget rebuilt from run counts.
-     - The strike bench prints its run count and time, and doc/strike.rst compares them with the budget: 358 runs a corner in 116 s at tt and 99 s at ss. The cone analysis, pair strikes and qcrit bench are not built yet.
+     - The strike bench prints its run count and time, and doc/strike.rst compares them with the budget: 358 runs a corner in 85 s at tt and 73 s at ss. The cone analysis, pair strikes and qcrit bench are not built yet.
    * - D2
      - The block's two reset buffers, placed side by side, form the pair that clears every register.
      - The two drivers sit at fixed sites in different rows, 3.0 um apart drain to drain, kept from the resizer, and the probe measures them in the routed block.

@@ -45,20 +45,20 @@ The edge runs use a clock of 80 ps (20 % to 80 %). The three strike times run fr
      - largest hold
      - strike times from the edge
    * - typ_1p20V_25C
-     - 677 ps
-     - -362 ps
-     - -1354, -858 and -362 ps
+     - 692 ps
+     - -378 ps
+     - -1384, -881 and -378 ps
    * - slow_1p08V_125C
-     - 1102 ps
-     - -466 ps
-     - -2204, -1335 and -466 ps
+     - 1132 ps
+     - -558 ps
+     - -2264, -1411 and -558 ps
 
 A flip is any storage node on the wrong side of VDD/2, or Q or Q_N changed, 2 ns after the strike. In an edge run the cell is also judged 2 ns after the edge, when that comes later. A node exactly at VDD/2 counts as wrong. The bench also measures how long each output spends on the wrong side of VDD/2 after every strike. A reference run without a strike is judged the same way, and a flip there counts against the cell. A net of the node file that the extracted netlist lacks cannot be struck, so it counts as a flip as well and is listed in the table.
 
 Reset nets
 ----------
 
-In the block each reset net is driven by its own sg13g2_buf_1, and the bench strikes the buffer's output. The input of the buffer is held at VDD, and its output carries the cell's own reset pin, 19 more pins at the cell's Liberty capacitance and 50 fF of wire. A wire with less capacitance dips further, so the wire figure is the low end of what a routed net over a few hundred microns gives. The block must use the same buffer, or one that sources more current, on both reset nets.
+In the block each reset net is driven by its own sg13g2_buf_1, and the bench strikes the buffer's output. The input of the buffer is held at VDD, and its output carries the cell's own reset pin, 19 more pins at the cell's Liberty capacitance and 50 fF of wire. A wire with less capacitance dips further, so the wire figure is the low end of what a routed net over a few hundred microns gives. The block must use the same buffer, or one that sources more current, on both reset nets. The two pins differ slightly in capacitance, and the table gives RESET_B1's figure first.
 
 .. list-table::
    :header-rows: 1
@@ -69,20 +69,20 @@ In the block each reset net is driven by its own sg13g2_buf_1, and the bench str
      - lowest level of the struck net
      - time Q or Q_N is wrong
    * - typ_1p20V_25C
-     - 2.464 fF
-     - 96.8 fF
-     - 0.426 to 0.456 V
+     - 2.505 fF and 2.489 fF
+     - 97.6 fF and 97.3 fF
+     - 0.456 to 0.569 V
      - 0 ps
    * - slow_1p08V_125C
-     - 2.355 fF
-     - 94.7 fF
-     - 0.225 to 0.270 V
+     - 2.394 fF and 2.378 fF
+     - 95.5 fF and 95.2 fF
+     - 0.229 to 0.299 V
      - 0 ps
 
 Results
 -------
 
-The figures below are from ``signoff run signoff/zexbar.toml --only spec`` on signoff's extracted netlist. Each corner's table of every strike is written to build/signoff/zexbar/spec/strike/CORNER/strike_table.txt.
+The figures below are from ``signoff run signoff/zexbar.toml`` on signoff's extracted netlist. Each corner's table of every strike is written to build/signoff/zexbar/spec/strike/CORNER/strike_table.txt.
 
 .. list-table::
    :header-rows: 1
@@ -95,13 +95,13 @@ The figures below are from ``signoff run signoff/zexbar.toml --only spec`` on si
    * - typ_1p20V_25C
      - 352
      - 0
-     - 504 ps
-     - 369 ps
+     - 673 ps
+     - 374 ps
    * - slow_1p08V_125C
      - 352
      - 0
-     - 728 ps
-     - 498 ps
+     - 1018 ps
+     - 506 ps
 
 No strike flips the cell at either corner, in a holding phase, across the edge, or on a reset net. The outputs are still single points. The longest time on the wrong side of VDD/2 comes from a strike on s2, which drives Q through one inverter. A strike on s1 moves Q_N the same way. Guarded outputs, fed by two same-value nodes, are the change that removes this.
 
@@ -128,7 +128,7 @@ While the slave holds 0 with the clock low, nothing pulls s0 back up. ``signoff 
    * - slow_1p08V_125C
      - 11
      - 3
-     - the same two, and s0 struck down 2204 ps before an edge
+     - the same two, and s0 struck down 2264 ps before an edge
 
 The other eight flips of each corner are the inner nodes of the write stacks (mw1_p to sw2_n). They have no contact, so no label, and the extraction names them by its match against the schematic, which a layout that fails LVS loses. The bench counts them as unstruck.
 
@@ -147,11 +147,11 @@ Cross-check
      - 100.00 fC (amplitude times 45 ps)
      - 100.01 fC (1 pF from 1.2 V to 1.09999 V)
    * - lowest level of s2
-     - -0.944 V
      - -0.935 V
+     - -0.923 V
    * - time Q wrong
-     - 504 ps
-     - 495 ps
+     - 673 ps
+     - 667 ps
    * - verdict
      - held
      - held
@@ -176,9 +176,9 @@ One ngspice process runs every strike of a cell at a corner, and reads the netli
      - time
    * - typ_1p20V_25C
      - 358
-     - 116 s
+     - 85 s
    * - slow_1p08V_125C
      - 358
-     - 99 s
+     - 73 s
 
-The plan budgets about 1,000 runs at 0.9 s a run, 7.5 minutes on 2 cores, for two hardened cells at two corners. One cell already takes 716 runs, because its write path has 26 nets against the 15 of the budget and 20 strikes go both ways. A run takes about 0.3 s, so the two corners took under 2 minutes side by side, and a second cell of the same size would keep the bench near 4 minutes.
+The plan budgets about 1,000 runs at 0.9 s a run, 7.5 minutes on 2 cores, for two hardened cells at two corners. One cell already takes 716 runs, because its write path has 26 nets against the 15 of the budget and 20 strikes go both ways. A run takes about 0.2 s, so the two corners took under 1.5 minutes side by side, and a second cell of the same size would keep the bench near 3 minutes.

@@ -87,12 +87,12 @@ A strike on s2 or s1 moves Q or Q_N for as long as the ring takes to restore the
      - Q_N
      - flips in 352 strikes
    * - typ_1p20V_25C
-     - 504 ps
-     - 369 ps
+     - 673 ps
+     - 374 ps
      - 0
    * - slow_1p08V_125C
-     - 728 ps
-     - 498 ps
+     - 1018 ps
+     - 506 ps
      - 0
 
 Both longest times come from strikes on the slave node that drives the output. Guarded outputs, each fed by two same-value slave nodes, are the change that removes them.
@@ -198,8 +198,8 @@ The nearest cells of the kit are its scan flip-flop with reset, sg13g2_sdfrbp_1,
      - signal pins
      - devices
    * - zx_sedfr_dice_1
-     - 51.84 x 3.78
-     - 195.96
+     - 54.24 x 3.78
+     - 205.03
      - CLK, D, EN, SE, SI, RESET_B1, RESET_B2, Q, Q_N
      - 82
    * - sg13g2_sdfrbp_1
@@ -213,19 +213,61 @@ The nearest cells of the kit are its scan flip-flop with reset, sg13g2_sdfrbp_1,
      - CLK, D, RESET_B, Q, Q_N
      - 34
 
-The area goal of the cell is 206.84 um2, three times that of sg13g2_sdfrbp_1, and the drawn cell is 195.96 um2.
+The area goal of the cell is 206.84 um2, three times that of sg13g2_sdfrbp_1, and the drawn cell is 205.03 um2 (figure zx_sedfr_dice_1.area_um2 of the sign-off run).
 
 Layout
 ------
 
-The cell is 108 sites wide (51.84 um) in one row, drawn by layout/zx_sedfr_dice_1.tcl with the row compiler of layout/lib/row.tcl. From the left the row holds the Q_N inverter, the slave ring, the Q inverter and the hold inverter of copy 2, the multiplexer of copy 2, the pre-multiplexer, the multiplexer of copy 1 with its hold inverter, the writes and clocks of side 1, the master ring, and the writes and clocks of side 2. Each ring is two halves of two nodes 1.44 um apart. Inside a half the two nodes gate each other through poly links, and the four connections between the halves run on Metal2 tracks 2 to 5. Pins are Metal1, on a gate pad or a strap, and every internal net with a contact is labelled on its Metal1 so that its name survives extraction. The eight inner nodes of the write stacks (mw1_p to sw2_n) lie between two gates with no contact, so they carry no label and take their names from signoff's match against the schematic, which a layout that fails LVS loses.
+The cell is 113 sites wide (54.24 um) in one row, drawn by layout/zx_sedfr_dice_1.tcl with the row compiler of layout/lib/row.tcl. From the left the row holds a terminal for EN, the pre-multiplexer, the hold-select NOR2, load inverter, multiplexer and hold inverter of copy 2, the same four stages of copy 1, the Q_N inverter, the slave ring, the Q inverter, the reset pull-ups, master write, clocks and slave write of side 1, the master ring, the slave write, clocks, master write and reset pull-ups of side 2, and a terminal for CLK. Each ring is two halves of two nodes 1.20 um apart. Inside a half the two nodes gate each other through poly links, and the four connections between the halves run on Metal2. Every internal net with a contact is labelled on its Metal1 so that its name survives extraction. The eight inner nodes of the write stacks (mw1_p to sw2_n) lie between two gates with no contact, so they carry no label and take their names from signoff's match against the schematic, which a layout that fails LVS loses.
 
-The cell passes signoff's drc, lvs, pex, lef, original and abutment checks in ``make test``.
+Metal2 runs on the compiler's eight tracks between the rail bands, and the bands hold no metal above Metal1. The wiring takes at most 8 tracks at any x and at most 4 beside a pin site, against a budget of 8 and 5 (the layout log of ``make layout``). The long nets from the multiplexer copies to the writes share the tracks over the rings with the four connections of each ring, so several of them change track on a Metal2 jog.
+
+Pins are Metal1, on a gate pad, a strap or a terminal. Each has a Via1 site on the block's grid, listed by ``make access`` from the LEF:
+
+.. list-table::
+   :header-rows: 1
+
+   * - pin
+     - on
+     - site x, y (um)
+   * - CLK
+     - terminal at the right end
+     - 53.76, 2.52
+   * - D
+     - strap of the pre-multiplexer
+     - 4.32, 1.26
+   * - EN
+     - terminal at the left end
+     - 0.48, 2.52
+   * - SE
+     - pad of the SE inverter
+     - 1.44, 2.52
+   * - SI
+     - strap of the pre-multiplexer
+     - 2.40, 2.10
+   * - RESET_B1
+     - pad of a side 1 pull-up
+     - 29.76, 2.10
+   * - RESET_B2
+     - pad of a side 2 pull-up
+     - 52.80, 2.10
+   * - Q
+     - output strap
+     - 27.36, 2.10
+   * - Q_N
+     - output strap
+     - 19.20, 2.10
+
+EN and CLK have terminals, Metal1 pads with no device at the ends of the row, joined to their gates on Metal2, because more nets pass their gates than a site leaves room for. The sites of SI and RESET_B2 sit 0.03 and 0.04 um off their columns on a widened Metal1 tab, which saves two sites of width against aligning those columns.
+
+A site's centred Metal2 landing of 0.72 um meets the rule, but OpenROAD draws its minimum-area patch from the via in one direction only, 0.57 um long. A first drawing whose SE and EN sites had cell Metal2 within that reach on both sides left 8 spacing violations at those pins in the routed test, and 6 after 40 router iterations. The sites are therefore placed so that one side also leaves room for the patch, and the routed test then ends with no violation.
+
+The cell passes signoff's drc, lvs, pex, lef, original and abutment checks, the LEF access check and the routed test in ``make test``.
 
 Pair distances
 --------------
 
-The table gives, for each candidate pair, the closest distance between drain diffusions of the two nets as drawn. The figures come from the column positions of the layout script, with each drain diffusion running from its contact column to the edges of the gates beside it. Row pair_spacing requires at least 3.0 um, and the spacing probe that will judge it is not built yet.
+The table gives, for each candidate pair, the closest distance between drain diffusions of the two nets as drawn. The figures come from the column positions that the row compiler gives the layout script, with each drain diffusion running from its contact column to the edges of the gates beside it. Row pair_spacing requires at least 3.0 um, and the spacing probe that will judge it is not built yet. The NOR2s of the two copies stand apart, and a gap of 0.45 um before r1a keeps s0's pull-up off s2, because the redraw moved both pairs closer.
 
 .. list-table::
    :header-rows: 1
@@ -235,31 +277,31 @@ The table gives, for each candidate pair, the closest distance between drain dif
      - distance (um)
    * - m0, m2
      - c2, d2
-     - 3.225
+     - 3.055
    * - m1, m3
      - c3, d3
-     - 3.225
+     - 3.055
    * - s0, s2
      - e2, f2
-     - 3.225
+     - 3.055
    * - s1, s3
      - e3, f3
-     - 3.225
+     - 3.055
    * - mux1, mux2
      - t1b, t2b
-     - 11.88
+     - 6.26
    * - hold1, hold2
      - h1c, h2c
-     - 13.72
+     - 6.26
    * - sel1, sel2
-     - n1c, n2e
-     - 4.155
+     - a1, z2
+     - 4.91
    * - load1, load2
      - l1c, l2c
-     - 9.02
+     - 6.505
    * - clk_b1, clk_b2
      - k1b, k2b
-     - 15.75
+     - 12.75
 
 Reset check
 -----------
@@ -350,57 +392,57 @@ The characteriser writes the cell's Liberty at both corners from the extracted n
      - typ_1p20V_25C
      - slow_1p08V_125C
    * - CLK to Q, Q rising
-     - 346 ps
-     - 564 ps
+     - 377 ps
+     - 619 ps
    * - CLK to Q, Q falling
-     - 516 ps
-     - 783 ps
+     - 576 ps
+     - 878 ps
    * - CLK to Q_N, Q_N rising
-     - 623 ps
-     - 975 ps
+     - 699 ps
+     - 1099 ps
    * - CLK to Q_N, Q_N falling
-     - 433 ps
-     - 712 ps
+     - 470 ps
+     - 782 ps
    * - RESET_B1 and RESET_B2 to Q (clear)
-     - 297 ps
-     - 456 ps
+     - 302 ps
+     - 466 ps
    * - RESET_B1 and RESET_B2 to Q_N (preset)
-     - 387 ps
-     - 611 ps
+     - 404 ps
+     - 641 ps
    * - setup of D, rising and falling
-     - 475 ps, 619 ps
-     - 803 ps, 1015 ps
+     - 460 ps, 624 ps
+     - 792 ps, 1030 ps
    * - hold of D, rising and falling
-     - -362 ps, -536 ps
-     - -466 ps, -857 ps
+     - -378 ps, -550 ps
+     - -558 ps, -885 ps
    * - setup of SE, the longest of its side states
-     - 677 ps
-     - 1102 ps
+     - 692 ps
+     - 1132 ps
    * - setup of EN, the longest of its side states
-     - 668 ps
-     - 1088 ps
+     - 685 ps
+     - 1121 ps
    * - recovery and removal of RESET_B1 and RESET_B2
-     - 117 ps, -57 ps
-     - 242 ps, -138 ps
+     - 97 ps, -52 ps
+     - 210 ps, -126 ps
    * - shortest CLK pulse, high and low
-     - 436 ps, 463 ps
-     - 691 ps, 740 ps
+     - 503 ps, 449 ps
+     - 798 ps, 719 ps
    * - shortest low pulse on both reset pins
-     - 261 ps
-     - 399 ps
+     - 265 ps
+     - 410 ps
    * - pin capacitance of CLK, D, SI
-     - 7.8 fF, 33.1 fF, 33.1 fF
-     - 7.7 fF, 33.2 fF, 33.2 fF
+     - 12.0 fF, 34.3 fF, 34.3 fF
+     - 11.8 fF, 34.5 fF, 34.4 fF
    * - pin capacitance of SE, EN, each RESET_B
-     - 8.3 fF, 6.3 fF, 2.5 fF
-     - 8.1 fF, 6.2 fF, 2.4 fF
+     - 11.1 fF, 9.2 fF, 2.5 fF
+     - 10.9 fF, 9.1 fF, 2.4 fF
    * - leakage, holding 0 and holding 1
      - 1.0 nW, 1.2 nW
      - 5.4 nW, 7.5 nW
 
 Q falls well after Q rises, because a 0 is written by pulling s2 high through the two pMOS in series of each clocked write against the 0.20 um keepers. The balanced write of the latch is a later change and is not part of these figures. The hold times are negative because a data change takes longer through the pass gates of the two multiplexer stages to the write stacks than the clock takes to shut the clocked writes, so a change that starts shortly before the edge arrives too late to be written.
 
-D and SI reach the multiplexers through the pass gates of the shared pre-multiplexer, so their source charges the data net, both multiplexer outputs and, with the clock low, the master as it flips. Their capacitance is the greatest over the quiet states, 33 fF, against 1.6 fF where the pin is not selected. A driver of D or SI must be sized for that load.
+D and SI reach the multiplexers through the pass gates of the shared pre-multiplexer, so their source charges the data net, both multiplexer outputs and, with the clock low, the master as it flips. Their capacitance is the greatest over the quiet states, 34 fF, against 1.6 fF where the pre-multiplexer does not select the pin. A driver of D or SI must be sized for that load.
 
 While both reset pins are low with the clock low, a master that would take a 1 (SE and SI high, or SE low with EN and D high) fights the reset pull-ups on m0 and m2, and the cell then draws 359 uW at the typical corner and 176 uW at the slow corner. The Liberty gives that state a leakage condition of its own. The cell leaks about 1 nW in every other state. The block must hold the data inputs low, or the scan clock high, while the resets are asserted, and the latch change that balances the write is the place to remove the fight.
 
