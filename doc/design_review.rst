@@ -175,7 +175,7 @@ A block routed through OpenROAD with the kit's cells and our LEFs showed that a 
    * - G3
      - The band takes Metal2 room that the hardened cell had not budgeted: three long wires of zx_sedfr_dice_1 lay in it, and seven nets passed SI.
      - The band is 0.355 um, which leaves room for eight Metal2 tracks. A cell keeps at most 8 wires across any x and at most 5 beside a pin that needs its landing, and its area is checked again after the redraw.
-     - The row compiler (layout/lib/row.tcl) draws on eight tracks between the bands, and refuses Metal2 in the band, a landing that meets Metal2 and a site off the grid (tests/test_row.tcl). zx_sedfr_dice_1 is redrawn on it, and its area is the goal zx_sedfr_dice_1.area_um2 of the sign-off run.
+     - The row compiler (layout/lib/row.tcl) draws on eight tracks between the bands, and refuses Metal2 in the band, a landing that meets Metal2 and a site off the grid (tests/test_row.tcl). zx_sedfr_dice_1 is redrawn on it: its Metal2 takes at most 8 tracks at any x and 4 beside a pin site (the log of ``make layout``), and its area, 205.03 um2 against the goal of 206.84 um2, is the figure zx_sedfr_dice_1.area_um2 of the sign-off run.
    * - G4
      - The slice's Metal5 power stripes cannot take the block's via to TopMetal1 next to SCAN_EN on track 2.
      - The Metal5 stripes run over the shared rails, 0.50 um each side of the rail's centre, merged across mirrored slices, with tracks 1 and 8 inside them.
