@@ -260,7 +260,7 @@ Pins are Metal1, on a gate pad, a strap or a terminal. Each has a Via1 site on t
 
 EN and CLK have terminals, Metal1 pads with no device at the ends of the row, joined to their gates on Metal2, because more nets pass their gates than a site leaves room for. The sites of SI and RESET_B2 sit 0.03 and 0.04 um off their columns on a widened Metal1 tab, which saves two sites of width against aligning those columns.
 
-A site's centred Metal2 landing of 0.72 um meets the rule, but OpenROAD draws its minimum-area patch from the via in one direction only, 0.57 um long. A first drawing whose SE and EN sites had cell Metal2 within that reach on both sides left 8 spacing violations at those pins in the routed test, and 6 after 40 router iterations. The sites are therefore placed so that one side also leaves room for the patch, and the routed test then ends with no violation.
+A site's centred Metal2 landing of 0.72 um meets the rule, but OpenROAD draws its minimum-area patch from the via in one direction only, 0.57 um long. A first drawing whose SE and EN sites had cell Metal2 within that reach on both sides left 8 spacing violations at those pins in the routed test, and 6 after 40 router iterations. The sites are therefore placed so that one side also leaves room for the patch, and the routed test then ends with no violation. The row compiler refuses a site that leaves room on neither side (the figure patch_reach of template/slice.tcl), and it refuses the first drawing's SE, EN and SI sites.
 
 The cell passes signoff's drc, lvs, pex, lef, original and abutment checks, the LEF access check and the routed test in ``make test``.
 

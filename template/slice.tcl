@@ -82,6 +82,12 @@ namespace eval slice {
     variable landing {0.20 0.72}
     variable metal2_space 0.21
 
+    # OpenROAD's detailed router meets Metal2's minimum area at a pin by a
+    # patch that runs patch_reach um from the cut in one direction only,
+    # not by the centred landing, so a site keeps room for it on one side
+    variable patch_reach 0.57
+    variable via1_metal2_end 0.145
+
     # STRAPS
     variable strap_layer metal4
     variable strap_width 0.20

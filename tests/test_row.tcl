@@ -254,10 +254,36 @@ test row-site-6 {an offset past 0.05 um fails} -body {
 test row-landing-1 {Metal2 0.21 from a landing passes and 0.205 fails} {
     set row::sites {{Y 0.96 1.68}}
     set row::shapes {{metal2 Z 1.27 1.5 2.0 1.7}}
-    set clear [llength [row::landing_faults]]
+    set clear [llength [lsearch -all -glob [row::landing_faults] "landing of *"]]
     set row::shapes {{metal2 Z 1.265 1.5 2.0 1.7}}
-    list $clear [llength [row::landing_faults]]
+    list $clear [llength [lsearch -all -glob [row::landing_faults] "landing of *"]]
 } {0 1}
+
+test row-patch-1 {Metal2 above the site leaves the patch room below} {
+    set row::sites {{Y 0.96 1.68}}
+    set row::shapes {{metal2 Z 0.5 2.40 2.0 2.60}}
+    row::landing_faults
+} {}
+
+test row-patch-2 {Metal2 within the patch's reach on both sides fails} {
+    set row::sites {{Y 0.96 1.68}}
+    set row::shapes {{metal2 Z 0.5 2.40 2.0 2.60} {metal2 Z 0.5 0.75 2.0 0.95}}
+    row::landing_faults
+} {{site of Y at x 0.96 y 1.68 leaves no side for the router's patch}}
+
+test row-patch-3 {the side 0.21 um clear of Metal2 counts, in either order} {
+    set row::sites {{Y 0.96 1.68}}
+    set row::shapes {{metal2 Z 0.5 0.70 2.0 0.90} {metal2 Z 0.5 2.40 2.0 2.60}}
+    set below [llength [row::landing_faults]]
+    set row::shapes {{metal2 Z 0.5 2.46 2.0 2.66} {metal2 Z 0.5 0.75 2.0 0.95}}
+    list $below [llength [row::landing_faults]]
+} {0 0}
+
+test row-patch-4 {a patch that would reach the band leaves only the other side} {
+    set row::sites {{Y 0.96 0.84}}
+    set row::shapes {{metal2 Z 0.5 1.55 2.0 1.75}}
+    row::landing_faults
+} {{site of Y at x 0.96 y 0.84 leaves no side for the router's patch}}
 
 test row-landing-2 {the landing's own net counts as well} {
     set row::sites {{Y 0.96 1.68}}

@@ -650,7 +650,8 @@ proc row::site {labels net label part k {offset 0}} {
 }
 
 # Each site's landing must clear the band and every Metal2 shape of the
-# cell, its own net's included, because the LEF gives those as obstruction
+# cell, its own net's included, because the LEF gives those as obstruction.
+# So must the router's one-sided patch, on at least one side of the cut.
 proc row::landing_faults {} {
     variable sites
     variable shapes
@@ -670,15 +671,42 @@ proc row::landing_faults {} {
         foreach shape $shapes {
             lassign $shape layer other bx1 by1 bx2 by2
             if {$layer ne "metal2"} continue
-            set dx [expr {max(0.0, max($x1, $bx1) - min($x2, $bx2))}]
-            set dy [expr {max(0.0, max($y1, $by1) - min($y2, $by2))}]
-            if {hypot($dx, $dy) < $slice::metal2_space - 1e-6} {
+            set gap [gap [list $x1 $y1 $x2 $y2] [lrange $shape 2 5]]
+            if {$gap < $slice::metal2_space - 1e-6} {
                 lappend faults [format "landing of %s at x %.2f y %.2f is %.3f from Metal2 of %s" \
-                    $net $x $y [expr {hypot($dx, $dy)}] $other]
+                    $net $x $y $gap $other]
             }
+        }
+
+        # The router's patch, above or below the cut
+        set end $slice::via1_metal2_end
+        set reach $slice::patch_reach
+        set free 0
+        foreach {py1 py2} [list [expr {$y - $end}] [expr {$y + $reach}] [expr {$y - $reach}] [expr {$y + $end}]] {
+            if {$py1 < $low - 1e-6 || $py2 > $high + 1e-6} continue
+            set clear 1
+            foreach shape $shapes {
+                if {[lindex $shape 0] ne "metal2"} continue
+                if {[gap [list $x1 $py1 $x2 $py2] [lrange $shape 2 5]] < $slice::metal2_space - 1e-6} {
+                    set clear 0
+                    break
+                }
+            }
+            if {$clear} { set free 1 }
+        }
+        if {!$free} {
+            lappend faults [format "site of %s at x %.2f y %.2f leaves no side for the router's patch" $net $x $y]
         }
     }
     return $faults
+}
+
+proc row::gap {a b} {
+    lassign $a ax1 ay1 ax2 ay2
+    lassign $b bx1 by1 bx2 by2
+    set dx [expr {max(0.0, max($ax1, $bx1) - min($ax2, $bx2))}]
+    set dy [expr {max(0.0, max($ay1, $by1) - min($ay2, $by2))}]
+    return [expr {hypot($dx, $dy)}]
 }
 
 proc row::band_faults {} {
