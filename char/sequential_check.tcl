@@ -23,6 +23,28 @@ namespace eval sequential_check {
     variable load 0.01
     variable delay_limit 0.03
 
+    # PIN CAPACITANCE
+    # Edges that the deck measures, as pin, state and edge, and the other pins
+    # and stored Q of each state
+    variable capacitance_edges {
+        SE a rise  SE a fall  SE b rise  SE b fall
+        CLK c rise  CLK c fall  CLK d fall
+    }
+    variable states {
+        a {CLK 1 D 0 EN 1 SI 1 Q 1}
+        b {CLK 1 D 1 EN 0 SI 0 Q 0}
+        c {D 0 EN 1 SE 1 SI 1 Q 1}
+        d {D 1 EN 1 SE 0 SI 0 Q 0}
+    }
+    # The Liberty's pin capacitance is the greatest over the legal states, so a
+    # state may lie above it only by the noise of the method
+    variable capacitance_limit 0.02
+    # The states hold, within a few tenths of a percent, the heaviest of each
+    # pin and edge, so the Liberty may not lie far above the greatest of them
+    variable capacitance_below 0.03
+    variable settled 0.005                  ;# end current times the window, share of the charge
+    variable movement 0.1                   ;# output movement in a window, share of the supply
+
     proc usage {} {
         return "usage: tclsh char/sequential_check.tcl -lib TYPICAL.lib -netlist zx_sedfr_dice_1.spice -deck DECK.sp -run FOLDER"
     }
@@ -44,6 +66,7 @@ namespace eval sequential_check {
     # Values that every run prints. A last crossing is printed only for an
     # output that ends inside its band, and is asked for by the sweep itself.
     proc expected_names {steps} {
+        variable capacitance_edges
         set names {}
         for {set k 0} {$k <= $steps} {incr k} {
             lappend names setup_$k clock_$k q_end_$k q_n_end_$k
@@ -51,6 +74,11 @@ namespace eval sequential_check {
         foreach edge {rise fall} {
             foreach pin {clk q} {
                 lappend names ${pin}_time0_$edge ${pin}_value0_$edge ${pin}_time1_$edge ${pin}_value1_$edge
+            }
+        }
+        foreach {pin state edge} $capacitance_edges {
+            foreach value {charge from to current0 current1 q_min q_max q_n_min q_n_max} {
+                lappend names [edge_name $pin $state $edge]_$value
             }
         }
         return $names
@@ -112,6 +140,19 @@ namespace eval sequential_check {
         set value [lindex $rows [position $table index_1 $slew] [position $table index_2 $load]]
         if {$value eq ""} { error "cell_$edge of Q is shorter than its index" }
         return [expr {$value * 1e-9}]
+    }
+
+    # Rise or fall capacitance of an input, in farads
+    proc liberty_capacitance {library pin edge} {
+        variable cell
+        set group [liberty_reader::child [liberty_reader::child $library cell $cell] pin $pin]
+        if {[catch {liberty_reader::attribute $group ${edge}_capacitance} value]} {
+            error "pin $pin of $cell has no ${edge}_capacitance"
+        }
+        if {![string is double -strict $value] || $value <= 0} {
+            error "${edge}_capacitance of pin $pin is '$value', not a capacitance"
+        }
+        return [expr {$value * 1e-12}]
     }
 
     # SWEEP
@@ -210,6 +251,63 @@ namespace eval sequential_check {
         return [expr {[dict get $times q] - [dict get $times clk]}]
     }
 
+    # PIN CAPACITANCE
+    proc edge_name {pin state edge} {
+        return [string tolower $pin]_${edge}_$state
+    }
+
+    # Both outputs must stay at the stored state through the window
+    proc quiet {values name stored} {
+        variable vdd
+        variable movement
+        set width [expr {$movement * $vdd}]
+        foreach output {q q_n} level [list [expr {$stored * $vdd}] [expr {(1 - $stored) * $vdd}]] {
+            set low [value $values ${name}_${output}_min]
+            set high [value $values ${name}_${output}_max]
+            if {$high - $low > $width} {
+                error "$output moves from $low V to $high V in the window of $name"
+            }
+            if {abs($low - $level) > $width || abs($high - $level) > $width} {
+                error "$output is not at $level V in the window of $name"
+            }
+        }
+    }
+
+    # Capacitance of one edge, in farads. ngspice counts a source's current
+    # into its positive node, so a source that charges the pin gives a
+    # negative integral. The static current is taken as the mean of the two
+    # end currents over the window.
+    proc deck_capacitance {values name edge} {
+        variable vdd
+        variable settled
+        foreach key {charge from to current0 current1} {
+            set $key [value $values ${name}_$key]
+        }
+        set window [expr {$to - $from}]
+        if {$window <= 0} { error "the window of $name ends at $to s, before its start at $from s" }
+        if {max(abs($current0), abs($current1)) * $window > $settled * abs($charge)} {
+            error "the current of $name has not settled at the ends of its window"
+        }
+        set charge [expr {$charge - 0.5 * ($current0 + $current1) * $window}]
+        if {$edge eq "rise"} { set charge [expr {-$charge}] }
+        set capacitance [expr {$charge / $vdd}]
+        if {$capacitance <= 0} { error "the capacitance of $name is $capacitance F, not above zero" }
+        return $capacitance
+    }
+
+    # Capacitance by edge name, from windows in which no output moves
+    proc capacitances {values} {
+        variable capacitance_edges
+        variable states
+        set result {}
+        foreach {pin state edge} $capacitance_edges {
+            set name [edge_name $pin $state $edge]
+            quiet $values $name [dict get $states $state Q]
+            dict set result $name [deck_capacitance $values $name $edge]
+        }
+        return $result
+    }
+
     # COMPARISON
     # Second figures: the sweep's first passing setup and the two hand delays
     proc second_figures {values steps} {
@@ -225,6 +323,10 @@ namespace eval sequential_check {
         variable step
         variable resolution
         variable delay_limit
+        variable capacitance_edges
+        variable capacitance_limit
+        variable capacitance_below
+        variable states
         set lines {}
         set misses 0
 
@@ -255,6 +357,43 @@ namespace eval sequential_check {
                 clk_q_$edge [expr {$liberty * 1e12}] [expr {$hand * 1e12}] [expr {100 * $difference}] \
                 [expr {100 * $delay_limit}] $verdict]
         }
+
+        foreach {pin state edge} $capacitance_edges {
+            set name [edge_name $pin $state $edge]
+            set liberty [liberty_capacitance $library $pin $edge]
+            set deck [dict get $second capacitance $name]
+            set excess [expr {($deck - $liberty) / $liberty}]
+            set verdict ok
+            if {$excess > $capacitance_limit} {
+                set verdict MISS
+                incr misses
+            }
+            lappend lines [format "%-14s liberty %8.2f fF  deck  %8.2f fF  %+7.2f %%  (limit +%g %%)  %-4s  %s" \
+                cap_$name [expr {$liberty * 1e15}] [expr {$deck * 1e15}] \
+                [expr {100 * $excess}] [expr {100 * $capacitance_limit}] $verdict [dict get $states $state]]
+        }
+
+        set greatest {}
+        foreach {pin state edge} $capacitance_edges {
+            set deck [dict get $second capacitance [edge_name $pin $state $edge]]
+            set key [list $pin $edge]
+            if {![dict exists $greatest $key] || $deck > [dict get $greatest $key]} {
+                dict set greatest $key $deck
+            }
+        }
+        dict for {key deck} $greatest {
+            lassign $key pin edge
+            set liberty [liberty_capacitance $library $pin $edge]
+            set difference [expr {($deck - $liberty) / $liberty}]
+            set verdict ok
+            if {$difference < -$capacitance_below} {
+                set verdict MISS
+                incr misses
+            }
+            lappend lines [format "%-14s liberty %8.2f fF  most  %8.2f fF  %+7.2f %%  (limit -%g %%)  %s" \
+                cap_[string tolower $pin]_$edge [expr {$liberty * 1e15}] [expr {$deck * 1e15}] \
+                [expr {100 * $difference}] [expr {100 * $capacitance_below}] $verdict]
+        }
         return [list $lines $misses]
     }
 
@@ -274,6 +413,7 @@ namespace eval sequential_check {
 
     proc main {arguments} {
         variable cell
+        variable capacitance_edges
         set options [options $arguments]
         set library [library [check::read_file [dict get $options lib]]]
         set netlist [file normalize [dict get $options netlist]]
@@ -285,6 +425,9 @@ namespace eval sequential_check {
         # Read every Liberty figure first, so that a missing arc fails before the runs
         liberty_setup $library
         foreach edge {rise fall} { liberty_delay $library $edge }
+        foreach {pin state edge} $capacitance_edges {
+            liberty_capacitance $library $pin $edge
+        }
 
         # The kit's .spiceinit finds its models through PDK
         set ::env(PDK) ihp-sg13g2
@@ -292,7 +435,9 @@ namespace eval sequential_check {
         file delete -force $run
         set job [dict create name seqcheck deck $text expect [expected_names $steps]]
         set results [pool::run $run [list $job] 1 [deck::spiceinit [dict create kit ihp-sg13g2]]]
-        set second [second_figures [dict get $results seqcheck values] $steps]
+        set values [dict get $results seqcheck values]
+        set second [second_figures $values $steps]
+        dict set second capacitance [capacitances $values]
 
         lassign [compare $library $second] lines misses
         puts [join [concat [sweep_lines $second] $lines] \n]

@@ -13,11 +13,18 @@ vvdd vdd 0 1.2
 vvss vss 0 0
 
 * FLIP-FLOP
-* SE = 0, EN = 1, SI = 0 and both reset pins high, so D is loaded. Q starts at
-* 0 with D low in the master. The control section shapes CLK and D.
-xdut clk d vdd vss vss vdd vdd q q_n vdd vss zx_sedfr_dice_1
+* Every input has its own source. They start at SE = 0, EN = 1, SI = 0 and
+* both reset pins high, so D is loaded, and Q starts at 0 with D low in the
+* master. The control section shapes CLK and D, and the other inputs only in
+* the capacitance runs.
+xdut clk d en se si reset_b1 reset_b2 q q_n vdd vss zx_sedfr_dice_1
 vclk clk 0 pwl(0 0 10n 0)
 vd d 0 pwl(0 0 10n 0)
+ven en 0 pwl(0 1.2 10n 1.2)
+vse se 0 pwl(0 0 10n 0)
+vsi si 0 pwl(0 0 10n 0)
+vreset_b1 reset_b1 0 pwl(0 1.2 10n 1.2)
+vreset_b2 reset_b2 0 pwl(0 1.2 10n 1.2)
 cq q 0 1f
 cq_n q_n 0 1f
 .ic v(xdut.s1)=0 v(xdut.s3)=0 v(xdut.s0)=1.2 v(xdut.s2)=1.2
@@ -124,6 +131,93 @@ foreach capture 1 0
   echo "q_value0_$edge = $&v0"
   echo "q_time1_$edge = $&t1"
   echo "q_value1_$edge = $&v1"
+  destroy all
+end
+
+* CAPACITANCE
+* Each run clears the cell with both reset pins low, which is also the state
+* that the .ic lines give, and releases them at 0.5 ns. CLK rises at 2 ns and
+* loads Q. The measured edges start at 4 ns and 6 ns, straight ramps of
+* 133.3 ps (80 ps from 20 % to 80 %), and Q and Q_N keep their 10 fF.
+*   run 1  SE falls, then rises, with CLK 1, D 0, EN 1, SI 1 and Q 1
+*   run 2  SE rises, then falls, with CLK 1, D 1, EN 0, SI 0 and Q 0
+*   run 3  CLK falls, then rises, with D 0, EN 1, SE 1, SI 1 and Q 1
+*   run 4  D rises at 4 ns with CLK high, then CLK falls with D 1, EN 1, SE 0,
+*          SI 0 and Q 0, and the master takes the 1
+* The charge through the pin's source is integrated from 50 ps before each
+* edge to 1.4 ns after its start. The currents at the window ends give the
+* static current, and the extremes of Q and Q_N show that no output moves.
+* Steps of 2 ps give the charges of 1 ps steps within 0.01 % in about half
+* the time.
+foreach run 1 2 3 4
+  alter @vreset_b1[pwl] = [ 0 0 0.5e-9 0 0.633333e-9 1.2 10e-9 1.2 ]
+  alter @vreset_b2[pwl] = [ 0 0 0.5e-9 0 0.633333e-9 1.2 10e-9 1.2 ]
+  alter @vclk[pwl] = [ 0 0 1.933333e-9 0 2.066667e-9 1.2 10e-9 1.2 ]
+  let first = 4e-9
+  if $run eq 1
+    set pin = se
+    set state = a
+    set edges = ( fall rise )
+    alter @vd[pwl] = [ 0 0 10e-9 0 ]
+    alter @ven[pwl] = [ 0 1.2 10e-9 1.2 ]
+    alter @vsi[pwl] = [ 0 1.2 10e-9 1.2 ]
+    alter @vse[pwl] = [ 0 1.2 4e-9 1.2 4.133333e-9 0 6e-9 0 6.133333e-9 1.2 10e-9 1.2 ]
+  end
+  if $run eq 2
+    set pin = se
+    set state = b
+    set edges = ( rise fall )
+    alter @vd[pwl] = [ 0 1.2 10e-9 1.2 ]
+    alter @ven[pwl] = [ 0 0 10e-9 0 ]
+    alter @vsi[pwl] = [ 0 0 10e-9 0 ]
+    alter @vse[pwl] = [ 0 0 4e-9 0 4.133333e-9 1.2 6e-9 1.2 6.133333e-9 0 10e-9 0 ]
+  end
+  if $run eq 3
+    set pin = clk
+    set state = c
+    set edges = ( fall rise )
+    alter @vd[pwl] = [ 0 0 10e-9 0 ]
+    alter @ven[pwl] = [ 0 1.2 10e-9 1.2 ]
+    alter @vsi[pwl] = [ 0 1.2 10e-9 1.2 ]
+    alter @vse[pwl] = [ 0 1.2 10e-9 1.2 ]
+    alter @vclk[pwl] = [ 0 0 1.933333e-9 0 2.066667e-9 1.2 4e-9 1.2 4.133333e-9 0 6e-9 0 6.133333e-9 1.2 10e-9 1.2 ]
+  end
+  if $run eq 4
+    set pin = clk
+    set state = d
+    set edges = ( fall )
+    let first = 6e-9
+    alter @vd[pwl] = [ 0 0 4e-9 0 4.133333e-9 1.2 10e-9 1.2 ]
+    alter @ven[pwl] = [ 0 1.2 10e-9 1.2 ]
+    alter @vsi[pwl] = [ 0 0 10e-9 0 ]
+    alter @vse[pwl] = [ 0 0 10e-9 0 ]
+    alter @vclk[pwl] = [ 0 0 1.933333e-9 0 2.066667e-9 1.2 6e-9 1.2 6.133333e-9 0 10e-9 0 ]
+  end
+  tran 2p 7.5e-9 0 2p
+
+  let start = first
+  foreach edge $edges
+    set name = "{$pin}_{$edge}_{$state}"
+    let from = start - 50e-12
+    let to = start + 1.4e-9
+    meas tran charge integ i(v{$pin}) from=$&from to=$&to >> meas.txt
+    meas tran current0 find i(v{$pin}) at=$&from >> meas.txt
+    meas tran current1 find i(v{$pin}) at=$&to >> meas.txt
+    meas tran q_min min v(q) from=$&from to=$&to >> meas.txt
+    meas tran q_max max v(q) from=$&from to=$&to >> meas.txt
+    meas tran q_n_min min v(q_n) from=$&from to=$&to >> meas.txt
+    meas tran q_n_max max v(q_n) from=$&from to=$&to >> meas.txt
+    echo "{$name}_charge = $&charge"
+    echo "{$name}_from = $&from"
+    echo "{$name}_to = $&to"
+    echo "{$name}_current0 = $&current0"
+    echo "{$name}_current1 = $&current1"
+    echo "{$name}_q_min = $&q_min"
+    echo "{$name}_q_max = $&q_max"
+    echo "{$name}_q_n_min = $&q_n_min"
+    echo "{$name}_q_n_max = $&q_n_max"
+    let start = start + 2e-9
+  end
   destroy all
 end
 quit

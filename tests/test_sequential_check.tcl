@@ -19,8 +19,14 @@ set seqcheck_lib [sequential_check::library $seqcheck_lib_text]
 
 # Second figures at the case library's own, so that a test moves one at a time
 proc seqcheck_matching {} {
+    set capacitance {}
+    foreach {pin state edge} $sequential_check::capacitance_edges {
+        dict set capacitance [sequential_check::edge_name $pin $state $edge] \
+            [sequential_check::liberty_capacitance $::seqcheck_lib $pin $edge]
+    }
     return [dict create setup [sequential_check::liberty_setup $::seqcheck_lib] \
-        rise [sequential_check::liberty_delay $::seqcheck_lib rise] fall [sequential_check::liberty_delay $::seqcheck_lib fall]]
+        rise [sequential_check::liberty_delay $::seqcheck_lib rise] fall [sequential_check::liberty_delay $::seqcheck_lib fall] \
+        capacitance $capacitance]
 }
 
 proc seqcheck_misses {second {library ""}} {
@@ -41,6 +47,19 @@ proc seqcheck_scaled {name factor} {
     return $second
 }
 
+# Deck capacitances scaled from the Liberty's, as edge name and factor
+proc seqcheck_capacitance {args} {
+    set second [seqcheck_matching]
+    foreach {name factor} $args {
+        dict set second capacitance $name [expr {[dict get $second capacitance $name] * $factor}]
+    }
+    return $second
+}
+
+proc seqcheck_recorded {} {
+    return [seqcheck_values seqcheck_capacitance.txt]
+}
+
 # LIMITS
 test seqcheck-match {every figure equal to the Liberty passes} { seqcheck_misses [seqcheck_matching] } 0
 
@@ -58,7 +77,52 @@ test seqcheck-fall-past-high {the Liberty fall 3.1 % above the hand delay} { seq
 test seqcheck-fall-inside-low {the Liberty fall 2.9 % below the hand delay} { seqcheck_misses [seqcheck_scaled fall [expr {1 / 0.971}]] } 0
 test seqcheck-fall-past-low {the Liberty fall 3.1 % below the hand delay} { seqcheck_misses [seqcheck_scaled fall [expr {1 / 0.969}]] } 1
 
+test seqcheck-cap-rise-inside {SE rising 1.9 % above the Liberty} { seqcheck_misses [seqcheck_capacitance se_rise_a 1.019] } 0
+test seqcheck-cap-rise-past {SE rising 2.1 % above the Liberty} { seqcheck_misses [seqcheck_capacitance se_rise_a 1.021] } 1
+test seqcheck-cap-fall-inside {CLK falling 1.9 % above the Liberty} { seqcheck_misses [seqcheck_capacitance clk_fall_c 1.019] } 0
+test seqcheck-cap-fall-past {CLK falling 2.1 % above the Liberty} { seqcheck_misses [seqcheck_capacitance clk_fall_c 1.021] } 1
+test seqcheck-cap-below {SE falling at 60 % of the Liberty} { seqcheck_misses [seqcheck_capacitance se_fall_b 0.6] } 0
+
+test seqcheck-cap-greater-second {SE rising lighter in state a and past the limit in state b} {
+    seqcheck_misses [seqcheck_capacitance se_rise_a 0.9 se_rise_b 1.021]
+} 1
+
+test seqcheck-cap-greater-first {SE rising past the limit in state a and lighter in state b} {
+    seqcheck_misses [seqcheck_capacitance se_rise_a 1.021 se_rise_b 0.9]
+} 1
+
+test seqcheck-cap-most-inside {both SE rising states 2.9 % under the Liberty} {
+    seqcheck_misses [seqcheck_capacitance se_rise_a 0.971 se_rise_b 0.971]
+} 0
+
+test seqcheck-cap-most-past {both SE rising states 3.1 % under the Liberty} {
+    seqcheck_misses [seqcheck_capacitance se_rise_a 0.969 se_rise_b 0.969]
+} 1
+
+test seqcheck-cap-most-second {CLK falling light in state c and 1 % under in state d} {
+    seqcheck_misses [seqcheck_capacitance clk_fall_c 0.5 clk_fall_d 0.99]
+} 0
+
+test seqcheck-cap-most-first {CLK falling 1 % under in state c and light in state d} {
+    seqcheck_misses [seqcheck_capacitance clk_fall_c 0.99 clk_fall_d 0.5]
+} 0
+
+test seqcheck-cap-most-both-light {CLK falling 4 % and 50 % under in the two states, each order} {
+    list [seqcheck_misses [seqcheck_capacitance clk_fall_c 0.96 clk_fall_d 0.5]] \
+        [seqcheck_misses [seqcheck_capacitance clk_fall_c 0.5 clk_fall_d 0.96]]
+} {1 1}
+
 # FAULTS THE CHECK MUST SHOW
+test seqcheck-cap-double {a Liberty with every capacitance twice the deck's} {
+    seqcheck_misses [seqcheck_capacitance se_rise_a 0.5 se_fall_a 0.5 se_rise_b 0.5 se_fall_b 0.5 \
+        clk_rise_c 0.5 clk_fall_c 0.5 clk_fall_d 0.5]
+} 4
+
+test seqcheck-cap-half {a Liberty with every capacitance half the deck's} {
+    seqcheck_misses [seqcheck_capacitance se_rise_a 2 se_fall_a 2 se_rise_b 2 se_fall_b 2 \
+        clk_rise_c 2 clk_fall_c 2 clk_fall_d 2]
+} 7
+
 test seqcheck-setup-half {a Liberty setup half the sweep's} { seqcheck_misses [seqcheck_scaled setup 2.0] } 1
 test seqcheck-setup-double {a Liberty setup twice the sweep's} { seqcheck_misses [seqcheck_scaled setup 0.5] } 1
 
@@ -71,6 +135,12 @@ test seqcheck-swapped-deck {the two hand delays exchanged} {
     set second [seqcheck_matching]
     seqcheck_misses [dict merge $second [dict create rise [dict get $second fall] fall [dict get $second rise]]]
 } 2
+
+test seqcheck-cap-recorded-misses {the recorded capacitances on the case library} {
+    set second [seqcheck_matching]
+    dict set second capacitance [sequential_check::capacitances [seqcheck_recorded]]
+    seqcheck_misses $second
+} 3
 
 # SWEEP
 test seqcheck-sweep-short {the first passing step of a hand-made sweep} {
@@ -126,6 +196,71 @@ test seqcheck-sweep-recorded {the recorded run on the typical library} {
         [expr {1e12 * [dict get $second rise]}] [expr {1e12 * [dict get $second fall]}]
 } {475 480 346.98 520.33}
 
+# CAPACITANCE
+test seqcheck-cap-recorded {capacitances of the recorded run, in fF} {
+    set capacitances [sequential_check::capacitances [seqcheck_recorded]]
+    join [lmap name {se_rise_a se_fall_a se_rise_b se_fall_b clk_rise_c clk_fall_c clk_fall_d} {
+        format %.2f [expr {1e15 * [dict get $capacitances $name]}]
+    }]
+} {10.99 11.10 15.83 15.85 11.98 11.98 12.80}
+
+test seqcheck-cap-static {a static current of 1 nA through the source in the window} {
+    set values [seqcheck_recorded]
+    dict set values se_rise_a_current0 1e-9
+    dict set values se_rise_a_current1 1e-9
+    dict set values se_rise_a_charge [expr {-13.2e-15 + 1e-9 * 1.45e-9}]
+    format %.3f [expr {1e15 * [sequential_check::deck_capacitance $values se_rise_a rise]}]
+} 11.000
+
+test seqcheck-cap-negative {a rising edge whose source takes charge back} -body {
+    set values [seqcheck_recorded]
+    dict set values se_rise_a_charge 1.3e-14
+    sequential_check::capacitances $values
+} -returnCodes error -match glob -result {the capacitance of se_rise_a is -*, not above zero}
+
+test seqcheck-cap-zero {an edge that draws no charge} -body {
+    set values [seqcheck_recorded]
+    dict set values clk_fall_d_charge 0
+    dict set values clk_fall_d_current0 0
+    dict set values clk_fall_d_current1 0
+    sequential_check::capacitances $values
+} -returnCodes error -result {the capacitance of clk_fall_d is 0.0 F, not above zero}
+
+test seqcheck-cap-unsettled {a window that ends before the current dies away} -body {
+    set values [seqcheck_recorded]
+    dict set values se_fall_b_current1 1e-7
+    sequential_check::capacitances $values
+} -returnCodes error -result {the current of se_fall_b has not settled at the ends of its window}
+
+test seqcheck-cap-output-moves {Q rising by 0.2 V in the window} -body {
+    set values [seqcheck_recorded]
+    dict set values se_rise_b_q_max 0.2
+    sequential_check::capacitances $values
+} -returnCodes error -match glob -result {q moves from * V to 0.2 V in the window of se_rise_b}
+
+test seqcheck-cap-wrong-state {Q stored 0 where the state holds 1} -body {
+    set values [seqcheck_recorded]
+    foreach {name value} {q_min 0.0 q_max 0.001 q_n_min 1.199 q_n_max 1.2} {
+        dict set values clk_rise_c_$name $value
+    }
+    sequential_check::capacitances $values
+} -returnCodes error -result {q is not at 1.2 V in the window of clk_rise_c}
+
+test seqcheck-cap-missing {a log without the end current of one window} -body {
+    sequential_check::capacitances [dict remove [seqcheck_recorded] se_fall_b_current1]
+} -returnCodes error -result {the deck gave no se_fall_b_current1}
+
+test seqcheck-cap-not-number {a charge that is not a number} -body {
+    set values [seqcheck_recorded]
+    dict set values clk_fall_c_charge 14fC
+    sequential_check::capacitances $values
+} -returnCodes error -result {clk_fall_c_charge is '14fC', not a number}
+
+test seqcheck-cap-required {a log without one charge fails the run's required values} -body {
+    set values [dict merge [seqcheck_values seqcheck_short.txt] [seqcheck_recorded]]
+    results::require [dict remove $values clk_fall_d_charge] [sequential_check::expected_names 4] seqcheck.log
+} -returnCodes error -match glob -result {*no value for clk_fall_d_charge}
+
 # HAND CROSSING
 test seqcheck-crossing-rise {0.6 V between 0.592707 V and 0.601762 V, 1 ps apart} {
     format %.3f [expr {1e12 * [sequential_check::crossing 2.34617e-9 0.592707 2.34717e-9 0.601762 0.6 rise]}]
@@ -155,12 +290,12 @@ test seqcheck-missing-settle {a step that ends in band with no last crossing} -b
 } -returnCodes error -result {the deck gave no q_settle_3}
 
 test seqcheck-missing-sample {a log without one of the printed samples} -body {
-    set values [seqcheck_values seqcheck_short.txt]
+    set values [dict merge [seqcheck_values seqcheck_short.txt] [seqcheck_recorded]]
     results::require [dict remove $values q_time1_fall] [sequential_check::expected_names 4] seqcheck.log
 } -returnCodes error -match glob -result {*no value for q_time1_fall}
 
 test seqcheck-missing-step {a log that stops before the last step} -body {
-    set values [seqcheck_values seqcheck_short.txt]
+    set values [dict merge [seqcheck_values seqcheck_short.txt] [seqcheck_recorded]]
     results::require $values [sequential_check::expected_names 5] seqcheck.log
 } -returnCodes error -match glob -result {*no value for setup_5, clock_5, q_end_5, q_n_end_5}
 
@@ -172,9 +307,9 @@ test seqcheck-not-number {a value that is not a number} -body {
     sequential_check::hand_delay [dict create clk_time0_rise fast] rise
 } -returnCodes error -result {clk_time0_rise is 'fast', not a number}
 
-test seqcheck-names {every run prints four values, and the two edges sixteen samples} {
+test seqcheck-names {four values a run, sixteen samples of the two edges and nine values an edge of capacitance} {
     llength [sequential_check::expected_names 50]
-} 220
+} 283
 
 # DECK
 test seqcheck-deck-steps {the committed deck's step count} {
@@ -218,6 +353,22 @@ test seqcheck-library-index {a table without the 10 fF load} -body {
     set library [sequential_check::library [string map {"0.004, 0.01, 0.025" "0.004, 0.012, 0.025"} $seqcheck_lib_text]]
     sequential_check::liberty_delay $library rise
 } -returnCodes error -match glob -result {*has no 0.01 in index_2}
+
+test seqcheck-library-capacitance {the case library's capacitances of SE and CLK, in fF} {
+    join [lmap {pin edge} {SE rise SE fall CLK rise CLK fall} {
+        format %.4f [expr {1e15 * [sequential_check::liberty_capacitance $seqcheck_lib $pin $edge]}]
+    }]
+} {10.9893 11.0884 11.9757 11.9737}
+
+test seqcheck-library-no-capacitance {SE without rise_capacitance} -body {
+    set library [sequential_check::library [string map {"rise_capacitance : 0.0109893;" ""} $seqcheck_lib_text]]
+    seqcheck_misses [seqcheck_matching] $library
+} -returnCodes error -result {pin SE of zx_sedfr_dice_1 has no rise_capacitance}
+
+test seqcheck-library-garbled-capacitance {CLK's fall_capacitance with its unit} -body {
+    set library [sequential_check::library [string map {"fall_capacitance : 0.0119737;" "fall_capacitance : 0.0119737pf;"} $seqcheck_lib_text]]
+    sequential_check::liberty_capacitance $library CLK fall
+} -returnCodes error -result {fall_capacitance of pin CLK is '0.0119737pf', not a capacitance}
 
 test seqcheck-library-name {the slow library given in place of the typical} -body {
     sequential_check::library [string map {zexbar_typ_1p20V_25C zexbar_slow_1p08V_125C} $seqcheck_lib_text]

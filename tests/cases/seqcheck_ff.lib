@@ -56,6 +56,16 @@ library (zexbar_typ_1p20V_25C) {
       next_state : "(SE & SI) | (!SE & EN & D) | (!SE & !EN & IQ)";
       clear : "!RESET_B1 & !RESET_B2";
     }
+    pin (CLK) {
+      direction : input;
+      clock : true;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      capacitance : 0.0119757;
+      rise_capacitance : 0.0119757;
+      fall_capacitance : 0.0119737;
+      max_transition : 0.5;
+    }
     pin (D) {
       direction : input;
       related_power_pin : VDD;
@@ -74,6 +84,15 @@ library (zexbar_typ_1p20V_25C) {
           values ("0.618555");
         }
       }
+    }
+    pin (SE) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      capacitance : 0.0110884;
+      rise_capacitance : 0.0109893;
+      fall_capacitance : 0.0110884;
+      max_transition : 0.5;
     }
     pin (Q) {
       direction : output;
