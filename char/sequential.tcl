@@ -259,6 +259,19 @@ namespace eval sequential {
         }
         return $result
     }
+
+    # Every legal state in which a pin turns over to 'level' and no output
+    # moves, less those in 'taken', grouped by the .ic lines that set their
+    # latches, since one ngspice process can only run states that share them
+    proc capacitance_groups {description pin level taken vdd} {
+        set groups {}
+        foreach state [quiet_states $description $pin $level 1] {
+            if {$state in $taken} continue
+            lassign $state vector q
+            dict lappend groups [initial $description $vector $q $vdd] $state
+        }
+        return $groups
+    }
 }
 
 namespace eval sequential {
@@ -298,8 +311,9 @@ namespace eval sequential {
                 pin [dict get $pulse pin] movers $movers edge [dict get $pulse edge] before $before after $shown]
         }
 
-        # Each pin's own capacitance and energy, in quiet states under each condition
+        # Each pin's own energy and capacitance, in quiet states under each condition
         set copies [logic::copies $description]
+        set taken {}
         set clock [clock $description]
         set timed [concat [list $clock] [names [dict get $description ff clear]]]
         foreach pin [dict get $description inputs] {
@@ -328,9 +342,35 @@ namespace eval sequential {
                         dict set readers $name [dict create type pin prefix $prefix columns $columns points $pin_points \
                             pin $pin movers $movers when $when edge [expr {$level ? "rise" : "fall"}] \
                             before [shown $description $start $q]]
+                        dict lappend taken [list $pin $level] $state
                         incr index
                     }
                     incr condition
+                }
+            }
+        }
+
+        # Each pin's capacitance in the quiet states that no energy run takes
+        foreach pin [dict get $description inputs] {
+            if {[dict exists $copies $pin]} continue
+            set movers [logic::movers $description $pin]
+            set columns [concat [lmap mover $movers {string cat "v(" [node $mover] ")"}] \
+                [lmap mover $movers {string cat "i(v" [node $mover] ")"}] \
+                [lmap output $outputs {string cat "v(" [node $output] ")"}]]
+            foreach level {1 0} {
+                set skip [expr {[dict exists $taken [list $pin $level]] ? [dict get $taken [list $pin $level]] : {}}]
+                set index 0
+                dict for {fixed states} [capacitance_groups $description $pin $level $skip $vdd] {
+                    set name "$cell.capacitance.$pin.$level.$index"
+                    set prefix [plan::prefix $name]
+                    lappend jobs [dict create name $name \
+                        deck [capacitance_deck $corner $name $netlist $cell $ports $states $movers $columns $prefix \
+                            $outputs $fixed] \
+                        expect {}]
+                    dict set readers $name [dict create type capacitance prefix $prefix columns $columns \
+                        pin $pin movers $movers edge [expr {$level ? "rise" : "fall"}] \
+                        before [lmap state $states {shown $description {*}$state}]]
+                    incr index
                 }
             }
         }
@@ -409,6 +449,42 @@ namespace eval sequential {
             reference [dict get $race reference] outputs $outputs]
         return [dict create name $name deck [join $lines \n] files [list $name.job $spec] \
             command [list tclsh [file join $::sequential::here constraint.tcl] $name.job] expect {value runs}]
+    }
+
+    # Quiet runs of one pin and edge from states that share their .ic lines,
+    # one transient each at the probe slew and load. Every input's source is
+    # altered to the next state between runs.
+    proc capacitance_deck {corner title netlist cell ports states movers columns prefix outputs fixed} {
+        variable settle
+        set vdd [dict get $corner vdd]
+        set slew $bench::probe_slew
+        set load $bench::probe_load
+        set lines [list [deck::header $corner $title]]
+        lappend lines ".include \"$netlist\""
+        lappend lines "xdut [string tolower [join $ports { }]] $cell"
+        lappend lines "vvdd vdd 0 $vdd" "vvss vss 0 0"
+        dict for {pin level} [lindex $states 0 0] {
+            lappend lines "v[node $pin] [node $pin] 0 pwl([join [bench::source_points $pin $level $movers $slew $vdd] { }])"
+        }
+        foreach output $outputs {
+            lappend lines "cload_[node $output] [node $output] 0 [expr {$load * 1e-12}]"
+        }
+        lappend lines {*}$fixed
+
+        set stop [expr {[bench::run_time $slew $load] + $settle}]
+        set tmax [expr {min([bench::ramp_time $slew] / 4, $stop / $bench::steps_per_run)}]
+        lappend lines ".control" "set wr_singlescale"
+        set k 0
+        foreach state $states {
+            dict for {pin level} [lindex $state 0] {
+                lappend lines "alter @v[node $pin]\[pwl\] = \[ [join [bench::source_points $pin $level $movers $slew $vdd] { }] \]"
+            }
+            lappend lines "tran $tmax $stop 0 $tmax" "wrdata ${prefix}_$k.txt [join $columns { }]"
+            lappend lines "let steps = length(time)" "echo \"${prefix}_$k.steps = \$&steps\"" "destroy all"
+            incr k
+        }
+        lappend lines "quit" ".endc" ".end"
+        return [join $lines \n]
     }
 
     # An instance for each state, its storage nodes set by .ic, and a quiet
@@ -505,14 +581,7 @@ namespace eval sequential {
             lassign $point slew load
             set wave [figures::waveform $folder [dict get $reader prefix] $k [dict get $reader columns]]
             if {[catch {
-                dict for {output level} [dict get $reader before] {
-                    set target [expr {$level ? $vdd : 0.0}]
-                    foreach value [dict get $wave [figures::node $output]] {
-                        if {abs($value - $target) > 0.1 * $vdd} {
-                            error "[node $output] leaves its rail in a run that should move no output"
-                        }
-                    }
-                }
+                quiet_outputs $wave [dict get $reader before] $vdd
                 if {$slew == $bench::probe_slew} {
                     foreach mover [dict get $reader movers] {
                         dict set capacitances $mover [figures::capacitance $wave $mover $vdd]
@@ -529,6 +598,38 @@ namespace eval sequential {
         }
         if {[dict size $capacitances] == 0} { error "[dict get $reader prefix] has no run at the probe slew" }
         return [dict create capacitances $capacitances energies $energies]
+    }
+
+    # Capacitance of each moving pin in every state of a capacitance run
+    proc capacitance_figures {reader folder corner} {
+        set vdd [dict get $corner vdd]
+        set result {}
+        set k 0
+        foreach before [dict get $reader before] {
+            set wave [figures::waveform $folder [dict get $reader prefix] $k [dict get $reader columns]]
+            if {[catch {
+                quiet_outputs $wave $before $vdd
+                foreach mover [dict get $reader movers] {
+                    dict lappend result $mover [figures::capacitance $wave $mover $vdd]
+                }
+            } message]} {
+                error "[dict get $reader prefix] state $k: $message"
+            }
+            incr k
+        }
+        return $result
+    }
+
+    # Every output of a quiet run within a tenth of the swing of its rail
+    proc quiet_outputs {wave before vdd} {
+        dict for {output level} $before {
+            set target [expr {$level ? $vdd : 0.0}]
+            foreach value [dict get $wave [figures::node $output]] {
+                if {abs($value - $target) > 0.1 * $vdd} {
+                    error "[node $output] leaves its rail in a run that should move no output"
+                }
+            }
+        }
     }
 
     # Whether a run ends drawing the same standing current it started with. A
@@ -594,6 +695,7 @@ namespace eval sequential {
         set copies [logic::copies $description]
         set tables {}
         set pins {}
+        set quiet_capacitances {}
         set found {}
         set leakage {}
         dict for {name reader} $readers {
@@ -612,6 +714,11 @@ namespace eval sequential {
                 pin {
                     bench::check_steps $values [dict get $reader prefix] [llength [dict get $reader points]]
                     lappend pins [dict merge $reader [pin_figures $reader $folder $corner]]
+                }
+                capacitance {
+                    bench::check_steps $values [dict get $reader prefix] [llength [dict get $reader before]]
+                    lappend quiet_capacitances [dict merge $reader \
+                        [dict create capacitances [capacitance_figures $reader $folder $corner]]]
                 }
                 constraint {
                     lappend found [list [dict get $reader pin] [dict get $reader kind] [dict get $reader edge]] \
@@ -647,18 +754,15 @@ namespace eval sequential {
         # Inputs; a pin that copies another takes its figures
         foreach pin [dict get $description inputs] {
             set leader [expr {[dict exists $copies $pin] ? [dict get $copies $pin] : $pin}]
-            set rise {}
-            set fall {}
             set groups {}
             foreach run $pins {
                 if {[dict get $run pin] ne $leader} continue
-                set capacitance [expr {abs([dict get $run capacitances $pin]) * 1e12}]
-                if {[dict get $run edge] eq "rise"} { lappend rise $capacitance } else { lappend fall $capacitance }
                 dict lappend groups [list [dict get $run when] [dict get $run edge]] [dict get $run energies]
             }
-            if {[llength $rise] == 0 || [llength $fall] == 0} {
-                error "$cell: pin $pin has no capacitance run for both edges"
+            if {[catch {greatest_capacitances [concat $pins $quiet_capacitances] $pin $leader} greatest]} {
+                error "$cell: $greatest"
             }
+            lassign $greatest rise_capacitance fall_capacitance
             set power {}
             foreach when [dict get $description energy $leader] {
                 set group [dict create when $when]
@@ -669,8 +773,6 @@ namespace eval sequential {
                 dict set group template [expr {[llength [dict get $group rise]] == 1 ? "scalar" : "energy_template_5"}]
                 lappend power $group
             }
-            set rise_capacitance [measure::greatest $rise]
-            set fall_capacitance [measure::greatest $fall]
             set entry [dict create capacitance [measure::greatest [list $rise_capacitance $fall_capacitance]] \
                 rise_capacitance $rise_capacitance fall_capacitance $fall_capacitance power $power \
                 clock [expr {$pin eq $clock}] constraints {}]
@@ -742,6 +844,23 @@ namespace eval sequential {
             dict set figures outputs $output $data
         }
         return $figures
+    }
+
+    # A pin's greatest capacitance (pF) for each edge over the quiet runs of its
+    # leader, energy runs with one figure each and capacitance runs with one
+    # for every state
+    proc greatest_capacitances {runs pin leader} {
+        set found {rise {} fall {}}
+        foreach run $runs {
+            if {[dict get $run pin] ne $leader} continue
+            foreach capacitance [dict get $run capacitances $pin] {
+                dict lappend found [dict get $run edge] [expr {abs($capacitance) * 1e12}]
+            }
+        }
+        if {[llength [dict get $found rise]] == 0 || [llength [dict get $found fall]] == 0} {
+            error "pin $pin has no capacitance run for both edges"
+        }
+        return [list [measure::greatest [dict get $found rise]] [measure::greatest [dict get $found fall]]]
     }
 
     # Outputs that a stored value drives

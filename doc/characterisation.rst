@@ -124,12 +124,21 @@ clock low.
 - Each constraint is the greatest over the side states of its pin. SE and EN are searched with
   the hold path and the scan or data path apart and with either value at stake, so SE has four
   side states for each edge and EN two.
-- A pin's own energy and capacitance come from quiet runs, in which the pin turns over and no
-  output moves, one state for each ``when`` condition and edge. CLK and the reset pins are
-  taken at the five slews, the other pins at 80 ps as a scalar. An output's energy from CLK or
-  from the resets is the event's, less the quiet energy of the same pin edge at the same slew,
-  shared between Q and Q_N. A power tool that adds the clock pin's energy to both outputs'
-  thus counts the event once.
+- A pin's own energy comes from quiet runs, in which the pin turns over and no output moves,
+  one state for each ``when`` condition and edge. CLK and the reset pins are taken at the five
+  slews, the other pins at 80 ps as a scalar. An output's energy from CLK or from the resets is
+  the event's, less the quiet energy of the same pin edge at the same slew, shared between Q
+  and Q_N. A power tool that adds the clock pin's energy to both outputs' thus counts the event
+  once.
+- A pin's capacitance is the greatest over every legal state in which the pin turns over and
+  no output moves, with the clear asserted or not, at 80 ps and 10 fF. The energy runs give it
+  for their own states, and the other quiet states (512 of them for zx_sedfr_dice_1) run for
+  the capacitance alone, with the same stimulus and run length. States that share the ``.ic``
+  lines of their latches run in one ngspice process, which alters every input source between
+  runs, so the netlist is set up once for each group. These runs take no energy and have no
+  standing-current check, because with the clear asserted and the clock low a pin can start or
+  end the master's fight with the reset pull-ups, which changes the supply current but not the
+  charge through the pin's own source.
 - Leakage is the supply power at the end of a 2 ns quiet transient from each state, since an
   operating point with the latches guided by ``.nodeset`` can settle at the wrong value. Each
   instance reports its stored value, and a state that lost it stops the characteriser. Up to
@@ -267,11 +276,13 @@ Cross-check of the flip-flop
 ----------------------------
 
 A second check covers zx_sedfr_dice_1 at the typical corner. The deck doc/sequential_check.sp
-runs on the extracted netlist with ngspice's default integration and tolerances, and
-char/sequential_check.tcl compares what it prints with three figures of the typical library. The
-script uses none of the characteriser's bisection, crossing or waveform code, and ``make
-crosscheck`` runs it after the crosspoint's check. The figures below are from this run on build/lib/zexbar_typ_1p20V_25C.lib, which took about 50 s with one ngspice
-process on one thread (51 setup runs and two clock-to-Q runs)::
+runs on the extracted netlist with ngspice's default integration and tolerances, with a source
+on every input, and char/sequential_check.tcl compares what it prints with the setup of D, the
+clock-to-Q delays and the pin capacitance of SE and CLK in the typical library. The script uses
+none of the characteriser's bisection, crossing, waveform or state code, and ``make
+crosscheck`` runs it after the crosspoint's check. The figures below are from this run on
+build/lib/zexbar_typ_1p20V_25C.lib, which took 88 s with one ngspice process on one thread
+(51 setup runs, two clock-to-Q runs and four capacitance runs)::
 
    tclsh char/sequential_check.tcl -lib build/lib/zexbar_typ_1p20V_25C.lib \
        -netlist build/extracted/zx_sedfr_dice_1.spice -deck doc/sequential_check.sp -run build/seqcheck
@@ -285,19 +296,19 @@ process on one thread (51 setup runs and two clock-to-Q runs)::
      - difference
      - limit
    * - D ``setup_rising`` ``rise_constraint``
-     - 475.00 ps
-     - 480 ps, first passing step of the sweep
-     - -5.0 ps
+     - 460.35 ps
+     - 465 ps, first passing step of the sweep
+     - -4.65 ps
      - 6 ps
    * - CLK to Q ``cell_rise`` at 80 ps and 10 fF
-     - 346.04 ps
-     - 346.98 ps, from the printed samples
-     - -0.27 %
+     - 377.24 ps
+     - 378.14 ps, from the printed samples
+     - -0.24 %
      - 3 %
    * - CLK to Q ``cell_fall`` at 80 ps and 10 fF
-     - 516.31 ps
-     - 520.33 ps, from the printed samples
-     - -0.77 %
+     - 576.15 ps
+     - 580.07 ps, from the printed samples
+     - -0.68 %
      - 3 %
 
 The script fails on a row past its limit, on a missing or unreadable value, on a sweep in which
@@ -323,24 +334,24 @@ from ngspice's ``meas``:
    * - output
      - reference settling
      - latest allowed
-     - at 475 ps of setup
-     - at 480 ps of setup
+     - at 460 ps of setup
+     - at 465 ps of setup
    * - Q
-     - 307.89 ps
-     - 338.68 ps
-     - 339.99 ps
-     - 335.91 ps
+     - 340.76 ps
+     - 374.84 ps
+     - 375.47 ps
+     - 368.52 ps
    * - Q_N
-     - 405.58 ps
-     - 446.14 ps
-     - 422.97 ps
-     - 420.45 ps
+     - 443.64 ps
+     - 488.00 ps
+     - 472.84 ps
+     - 467.49 ps
 
-The steps run from 350 ps to 595 ps by 5 ps. Q stays low up to 395 ps, settles too late from
-400 ps to 475 ps and is in time from 480 ps on, so the sweep puts the setup at 480 ps. The first
+The steps run from 350 ps to 595 ps by 5 ps. Q stays low up to 400 ps, settles too late from
+405 ps to 460 ps and is in time from 465 ps on, so the sweep puts the setup at 465 ps. The first
 passing step can lie up to one step above the sweep's own limit and the characteriser's value up
 to its 1 ps resolution above its own, which gives the 6 ps limit. A factor of 2 would be over
-200 ps off, and the setup of D falling (618.56 ps) in place of the rising one would be 139 ps off.
+450 ps off, and the setup of D falling (624.41 ps) in place of the rising one would be 159 ps off.
 
 Clock to Q
 ~~~~~~~~~~
@@ -365,16 +376,79 @@ the two printed samples, t = t0 + (t1 - t0) (0.6 V - v0) / (v1 - v0). For Q risi
      - 2000.83 ps, 0.607497 V
      - 1999.83 ps + 1.00 ps x 0.001503 / 0.009000 = 1999.997 ps
    * - Q
-     - 2346.17 ps, 0.592707 V
-     - 2347.17 ps, 0.601762 V
-     - 2346.17 ps + 1.00 ps x 0.007293 / 0.009055 = 2346.975 ps
+     - 2377.17 ps, 0.591759 V
+     - 2378.17 ps, 0.600242 V
+     - 2377.17 ps + 1.00 ps x 0.008241 / 0.008483 = 2378.141 ps
 
-The delay is 2346.975 ps - 1999.997 ps = 346.98 ps. For Q falling, the samples 0.601262 V at
-4520.17 ps and 0.593111 V at 4521.17 ps give 4520.325 ps against CLK's 3999.997 ps, a delay of
-520.33 ps. ngspice prints the sample times to 0.01 ps, which is why CLK's crossings are not
-exactly at 2 ns and 4 ns. Both interpolated delays are longer than the Liberty's, by 0.94 ps and
-4.02 ps. Q falls about 170 ps later than it rises, so a library with the two tables exchanged
-would be 49 % and 33 % off.
+The delay is 2378.141 ps - 1999.997 ps = 378.14 ps. For Q falling, the samples 0.606670 V at
+4579.17 ps and 0.599225 V at 4580.17 ps give 4580.066 ps against CLK's 3999.997 ps, a delay of
+580.07 ps. ngspice prints the sample times to 0.01 ps, which is why CLK's crossings are not
+exactly at 2 ns and 4 ns. Both interpolated delays are longer than the Liberty's, by 0.90 ps and
+3.92 ps. Q falls about 200 ps later than it rises, so a library with the two tables exchanged
+would be 53 % and 35 % off.
+
+Pin capacitance
+~~~~~~~~~~~~~~~
+
+Four more runs each clear the cell with both reset pins, release them at 0.5 ns and load Q with
+a rising clock at 2 ns. The measured edges start at 4 ns and 6 ns, straight ramps of 133.3 ps
+(80 ps from 20 % to 80 %), with 10 fF on Q and Q_N. ngspice's ``meas`` integrates the current of
+the pin's source from 50 ps before each edge to 1.4 ns after its start, and the static current,
+the mean of the currents at the two ends, is taken out. The capacitance is that charge over
+1.2 V. A window in which Q or Q_N moves by more than a tenth of the supply, or in which the
+current at an end times the window exceeds 0.5 % of the charge, fails the check.
+
+.. list-table::
+   :header-rows: 1
+
+   * - state
+     - edge
+     - Liberty
+     - deck
+     - difference
+   * - a: CLK 1, D 0, EN 1, SI 1, Q 1
+     - SE rising
+     - 15.84 fF
+     - 10.99 fF
+     - -30.6 %
+   * - a
+     - SE falling
+     - 15.95 fF
+     - 11.10 fF
+     - -30.4 %
+   * - b: CLK 1, D 1, EN 0, SI 0, Q 0
+     - SE rising
+     - 15.84 fF
+     - 15.83 fF
+     - -0.10 %
+   * - b
+     - SE falling
+     - 15.95 fF
+     - 15.85 fF
+     - -0.62 %
+   * - c: D 0, EN 1, SE 1, SI 1, Q 1
+     - CLK rising
+     - 11.98 fF
+     - 11.98 fF
+     - 0.00 %
+   * - c
+     - CLK falling
+     - 12.80 fF
+     - 11.98 fF
+     - -6.4 %
+   * - d: D 1, EN 1, SE 0, SI 0, Q 0
+     - CLK falling
+     - 12.80 fF
+     - 12.80 fF
+     - +0.03 %
+
+The Liberty gives each pin and edge the greatest capacitance over the quiet states, so a state
+fails when the deck lies more than 2 % above the Liberty. In states b, c and d the deck's
+figures lie within 0.6 % of the greatest that the characteriser finds for each pin and edge at
+this corner, so the Liberty fails as well when it lies more than 3 % above the greatest state of
+the deck for a pin and edge. A Liberty with every capacitance doubled or halved therefore fails, and
+so does one with CLK's rise and fall exchanged (11.98 fF against 12.80 fF). States a and c are
+those that the characteriser's energy runs take, and with EN high SE moves neither select.
 
 What is not compared
 ~~~~~~~~~~~~~~~~~~~~
@@ -383,7 +457,7 @@ What is not compared
   (recovery, removal and minimum pulse width).
 - Other table points, the transition tables, the arcs of Q_N and the clear arcs from the reset
   pins.
-- Energies, pin capacitances and leakage.
+- Energies, leakage, and the capacitance of D, SI, EN and the reset pins.
 - The slow corner.
 
 Run times

@@ -180,3 +180,19 @@ A block routed through OpenROAD with the kit's cells and our LEFs showed that a 
      - The slice's Metal5 power stripes cannot take the block's via to TopMetal1 next to SCAN_EN on track 2.
      - The Metal5 stripes run over the shared rails, 0.50 um each side of the rail's centre, merged across mirrored slices, with tracks 1 and 8 inside them.
      - not built yet (the macro and the routed block with the macro)
+
+Review of characterisation
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 30 25
+
+   * - case
+     - failing case
+     - rule for the part
+     - test or run
+   * - H1
+     - The Liberty gave SE the capacitance of a state with EN high, 1.44 times under its heaviest quiet state.
+     - A pin's capacitance is the greatest over every legal quiet state.
+     - ``make crosscheck`` compares SE and CLK in named states (doc/characterisation.rst).

@@ -431,18 +431,18 @@ The characteriser writes the cell's Liberty at both corners from the extracted n
      - 265 ps
      - 410 ps
    * - pin capacitance of CLK, D, SI
-     - 12.0 fF, 34.3 fF, 34.3 fF
-     - 11.8 fF, 34.5 fF, 34.4 fF
+     - 12.8 fF, 34.3 fF, 34.3 fF
+     - 12.6 fF, 34.5 fF, 34.4 fF
    * - pin capacitance of SE, EN, each RESET_B
-     - 11.1 fF, 9.2 fF, 2.5 fF
-     - 10.9 fF, 9.1 fF, 2.4 fF
+     - 15.9 fF, 9.2 fF, 2.9 fF
+     - 15.6 fF, 9.1 fF, 2.8 fF
    * - leakage, holding 0 and holding 1
      - 1.0 nW, 1.2 nW
      - 5.4 nW, 7.5 nW
 
 Q falls well after Q rises, because a 0 is written by pulling s2 high through the two pMOS in series of each clocked write against the 0.20 um keepers. The balanced write of the latch is a later change and is not part of these figures. The hold times are negative because a data change takes longer through the pass gates of the two multiplexer stages to the write stacks than the clock takes to shut the clocked writes, so a change that starts shortly before the edge arrives too late to be written.
 
-D and SI reach the multiplexers through the pass gates of the shared pre-multiplexer, so their source charges the data net, both multiplexer outputs and, with the clock low, the master as it flips. Their capacitance is the greatest over the quiet states, 34 fF, against 1.6 fF where the pre-multiplexer does not select the pin. A driver of D or SI must be sized for that load.
+D and SI reach the multiplexers through the pass gates of the shared pre-multiplexer, so their source charges the data net, both multiplexer outputs and, with the clock low, the master as it flips. Their capacitance is the greatest over the quiet states, 34 fF, against 1.6 fF where the pre-multiplexer does not select the pin. A driver of D or SI must be sized for that load. SE reaches 15.9 fF with EN low, where it turns both hold selects, both loads and both multiplexer copies over, and 11.0 fF in its lightest state. CLK reaches 12.8 fF when it falls and the master takes a new value.
 
 While both reset pins are low with the clock low, a master that would take a 1 (SE and SI high, or SE low with EN and D high) fights the reset pull-ups on m0 and m2, and the cell then draws 359 uW at the typical corner and 176 uW at the slow corner. The Liberty gives that state a leakage condition of its own. The cell leaks about 1 nW in every other state. The block must hold the data inputs low, or the scan clock high, while the resets are asserted, and the latch change that balances the write is the place to remove the fight.
 

@@ -1,7 +1,11 @@
 package require tcltest 2
 namespace import ::tcltest::*
 set root [file dirname [file dirname [file normalize [info script]]]]
-foreach file {char/logic.tcl char/measure.tcl char/sequential.tcl} { source [file join $root $file] }
+foreach file {sim/results.tcl sim/deck.tcl char/levels.tcl char/logic.tcl char/measure.tcl char/bench.tcl char/figures.tcl
+              char/sequential.tcl} {
+    source [file join $root $file]
+}
+testConstraint pdk [info exists ::env(PDK_ROOT)]
 set cases [file join $root tests cases]
 logic::load [file join $cases seq_cells.tcl]
 set flop [logic::description probe_flop]
@@ -76,7 +80,90 @@ test sequential-spread {evenly spread samples, and the middle one alone} {
     list [sequential::spread {a b c d e f g} 3] [sequential::spread {a b c d e f g} 1] [sequential::spread {a b} 3]
 } {{a d g} d {a b}}
 
+test sequential-capacitance-groups {every quiet state of a pin, by the .ic lines of its latches} {
+    lmap {fixed states} [sequential::capacitance_groups $flop D 1 {} 1.2] {llength $states}
+} {8 2 2}
+
+test sequential-capacitance-taken {a state that an energy run takes is left out} {
+    set groups [sequential::capacitance_groups $flop D 1 {{{CLK 0 D 0 SE 0 RESET_B 1} 0}} 1.2]
+    list [lmap {fixed states} $groups {llength $states}] \
+        [expr {{{CLK 0 D 0 SE 0 RESET_B 1} 0} in [concat {*}[dict values $groups]]}]
+} {{7 2 2} 0}
+
+# CAPACITANCE RUNS
+test sequential-capacitance-deck {one run for each state under one set of .ic lines, the pin ramping in each} -constraints pdk -body {
+    set states {{{CLK 0 D 0 SE 0 RESET_B 1} 0} {{CLK 1 D 0 SE 1 RESET_B 1} 0}}
+    set fixed {{.ic v(xdut.s1)=0 v(xdut.s0)=1.2} {.ic v(xdut.m1)=0 v(xdut.m0)=1.2}}
+    set corner {kit ihp-sg13g2 process tt vdd 1.2 temp 25}
+    set lines [split [sequential::capacitance_deck $corner probe netlist.spice probe_flop {CLK D SE RESET_B Q VDD VSS} \
+        $states D {v(d) i(vd) v(q)} probe {Q} $fixed] \n]
+    list [llength [lsearch -all -regexp $lines {^\.ic }]] [llength [lsearch -all -regexp $lines {^tran }]] \
+        [lsearch -inline -all -regexp $lines {^alter @v(d|se)\[}] [lsearch -inline -regexp $lines {^cload_q }]
+} -result {2 2 {{alter @vd[pwl] = [ 0 0.0 50e-12 0.0 1.8333333333333335e-10 1.2 1 1.2 ]} {alter @vse[pwl] = [ 0 0.0 1 0.0 ]}\
+ {alter @vd[pwl] = [ 0 0.0 50e-12 0.0 1.8333333333333335e-10 1.2 1 1.2 ]} {alter @vse[pwl] = [ 0 1.2 1 1.2 ]}} {cload_q q 0 1e-14}}
+
+set capacitance_reader [dict create prefix seq_cap columns {v(d) i(vd) v(q)} movers D before {{Q 0} {Q 0}}]
+
+test sequential-capacitance-states {charge over swing of each state, rising and falling} {
+    lmap value [dict get [sequential::capacitance_figures $capacitance_reader $cases {vdd 1.2}] D] {
+        format %.2f [expr {$value * 1e15}]
+    }
+} {9.99 11.99}
+
+test sequential-capacitance-moved {an output 0.121 V off its rail in a quiet run, past the band} -body {
+    sequential::capacitance_figures [dict replace $capacitance_reader prefix seq_cap_moved before {{Q 0}}] $cases {vdd 1.2}
+} -returnCodes error -result {seq_cap_moved state 0: q leaves its rail in a run that should move no output}
+
+test sequential-capacitance-inside {an output 0.119 V off its rail, inside the band of 0.12 V} {
+    llength [dict get [sequential::capacitance_figures [dict replace $capacitance_reader prefix seq_cap_inside before {{Q 0}}] \
+        $cases {vdd 1.2}] D]
+} 1
+
+test sequential-capacitance-flat {a pin that does not swing} -body {
+    sequential::capacitance_figures [dict replace $capacitance_reader prefix seq_cap_flat before {{Q 0}}] $cases {vdd 1.2}
+} -returnCodes error -result {seq_cap_flat state 0: pin D did not swing}
+
+test sequential-capacitance-garbled {a waveform with a value that is not a number} -body {
+    sequential::capacitance_figures [dict replace $capacitance_reader prefix seq_cap_garbled before {{Q 0}}] $cases {vdd 1.2}
+} -returnCodes error -match glob -result {*seq_cap_garbled_0.txt:2: '0.0.1' is not a number}
+
+test sequential-capacitance-missing {a state with no waveform} -body {
+    sequential::capacitance_figures [dict replace $capacitance_reader before {{Q 0} {Q 0} {Q 0}}] $cases {vdd 1.2}
+} -returnCodes error -match glob -result {no waveform file *seq_cap_2.txt}
+
 # PICKS
+set energy_runs [list \
+    [dict create pin D edge rise capacitances {D 10e-15}] \
+    [dict create pin D edge fall capacitances {D -11e-15}]]
+set state_runs [list \
+    [dict create pin D edge rise capacitances {D {9e-15 15e-15}}] \
+    [dict create pin D edge fall capacitances {D {-12e-15 -10e-15}}] \
+    [dict create pin SE edge rise capacitances {SE {40e-15}}]]
+
+test sequential-capacitance-greatest-last {the greatest of each edge lies in a later run} {
+    lmap value [sequential::greatest_capacitances [concat $energy_runs $state_runs] D D] { format %.0f [expr {$value * 1e3}] }
+} {15 12}
+
+test sequential-capacitance-greatest-first {the greatest of each edge lies in an earlier run} {
+    lmap value [sequential::greatest_capacitances [concat $state_runs $energy_runs] D D] { format %.0f [expr {$value * 1e3}] }
+} {15 12}
+
+test sequential-capacitance-energy-greatest {the energy run's state is the greatest} {
+    set runs [list [dict create pin D edge rise capacitances {D {9e-15 8e-15}}] \
+        [dict create pin D edge fall capacitances {D {-10e-15}}] {*}$energy_runs]
+    lmap value [sequential::greatest_capacitances $runs D D] { format %.0f [expr {$value * 1e3}] }
+} {10 11}
+
+test sequential-capacitance-follower {a pin that copies another takes its own figures from the leader's runs} {
+    set runs [list [dict create pin R edge rise capacitances {R 2e-15 R2 3e-15}] \
+        [dict create pin R edge fall capacitances {R {-2e-15} R2 {-4e-15}}]]
+    lmap value [sequential::greatest_capacitances $runs R2 R] { format %.0f [expr {$value * 1e3}] }
+} {3 4}
+
+test sequential-capacitance-one-edge {a pin with no falling run} -body {
+    sequential::greatest_capacitances [list [lindex $energy_runs 0]] D D
+} -returnCodes error -result {pin D has no capacitance run for both edges}
+
 test sequential-worst-first {the greater constraint of two side states, greater first} {
     sequential::worst_constraints {{D setup rise} 5e-10 {D setup rise} 4e-10}
 } {{D setup rise} 5e-10}
