@@ -144,8 +144,9 @@ clock low.
   instance reports its stored value, and a state that lost it stops the characteriser. Up to
   six states are taken for each ``when`` condition.
 - A run whose standing supply current changes by more than 1 uW between its start and its end
-  has started or stopped a fight between drivers, and its energy is not the edge's. A quiet
-  run of that kind stops the characteriser, and a table run of that kind gives no energy.
+  has started or stopped a fight between drivers, and its energy is not the edge's. A pin's
+  energy run of that kind stops the characteriser, and a table run of that kind gives no
+  energy.
 
 The figures of zx_sedfr_dice_1 are in doc/zx_sedfr_dice_1.rst. With both resets low and the
 clock low, a master that would take a 1 fights the reset pull-ups, so the cell's leakage has
@@ -463,8 +464,10 @@ What is not compared
 Run times
 ---------
 
-The four cells at both corners, 98 ngspice runs per corner, from one run of ``bash .ci/run`` on
-a clean clone pinned to two cores of this machine (``taskset -c 0,1``, two workers):
+The four cells at both corners, 137 ngspice processes a corner, from one run of ``bash
+.ci/run`` on a clean clone of commit bc033bc pinned to two cores of this machine (``taskset -c
+0,1``, two workers). The last row is commit 75a7b7e, before the capacitance runs, run the same
+way on cores 2 and 3 of the same machine (98 processes a corner):
 
 .. list-table::
    :header-rows: 1
@@ -474,18 +477,23 @@ a clean clone pinned to two cores of this machine (``taskset -c 0,1``, two worke
      - slow
      - both corners
    * - ``make lib``
-     - 302 s
-     - 291 s
-     - 598 s
+     - 565 s
+     - 516 s
+     - 1095 s
    * - ``make crosscheck``
      -
      -
-     - 52 s
+     - 119 s
+   * - ``make lib`` at 75a7b7e
+     - 457 s
+     - 419 s
+     - 883 s
 
-The flip-flop takes nearly all of it. In an eight-worker run of the typical corner, the 40
-constraint searches took about 70 % of the CPU time, at 13 runs each, the four table runs about
-16 % and the quiet pin runs about 5 %. This is over the 8 minutes that the plan gives the characterisation on two
-cores.
+The flip-flop takes nearly all of it. Its capacitance runs add 39 processes and 512 short
+transients a corner, 108 s at the typical corner and 97 s at the slow one. In an earlier
+eight-worker run of the typical corner, before the capacitance runs, the 40 constraint searches
+took about 70 % of the CPU time, at 13 runs each. The characterisation takes more than twice the
+8 minutes that the plan gives it on two cores.
 
 A search with signoff's coarser time-step tolerance (trtol 0.5 in place of 0.15) ran about
 40 % faster on its own, but it moved the setup of D rising from 475.0 ps to 473.0 ps, and the

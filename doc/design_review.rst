@@ -181,8 +181,8 @@ A block routed through OpenROAD with the kit's cells and our LEFs showed that a 
      - The Metal5 stripes run over the shared rails, 0.50 um each side of the rail's centre, merged across mirrored slices, with tracks 1 and 8 inside them.
      - not built yet (the macro and the routed block with the macro)
 
-Review of characterisation
---------------------------
+Characterisation
+----------------
 
 .. list-table::
    :header-rows: 1
