@@ -175,6 +175,15 @@ proc liberty_reader::attribute {group name {default ""}} {
     error "liberty: no $name in [dict get $group type] [dict get $group name]"
 }
 
+# A pin's capacitance attribute in farads, from a library in pF
+proc liberty_reader::pin_capacitance {library cell pin {name capacitance}} {
+    set value [attribute [child [child $library cell $cell] pin $pin] $name]
+    if {![string is double -strict $value] || $value <= 0} {
+        error "liberty: $name of $cell pin $pin is '$value', not a positive number"
+    }
+    return [expr {$value * 1e-12}]
+}
+
 # A table's values as a list of rows of numbers
 proc liberty_reader::table_values {table} {
     set rows {}

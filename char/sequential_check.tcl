@@ -145,14 +145,7 @@ namespace eval sequential_check {
     # Rise or fall capacitance of an input, in farads
     proc liberty_capacitance {library pin edge} {
         variable cell
-        set group [liberty_reader::child [liberty_reader::child $library cell $cell] pin $pin]
-        if {[catch {liberty_reader::attribute $group ${edge}_capacitance} value]} {
-            error "pin $pin of $cell has no ${edge}_capacitance"
-        }
-        if {![string is double -strict $value] || $value <= 0} {
-            error "${edge}_capacitance of pin $pin is '$value', not a capacitance"
-        }
-        return [expr {$value * 1e-12}]
+        return [liberty_reader::pin_capacitance $library $cell $pin ${edge}_capacitance]
     }
 
     # SWEEP

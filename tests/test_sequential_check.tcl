@@ -363,12 +363,17 @@ test seqcheck-library-capacitance {the case library's capacitances of SE and CLK
 test seqcheck-library-no-capacitance {SE without rise_capacitance} -body {
     set library [sequential_check::library [string map {"rise_capacitance : 0.0109893;" ""} $seqcheck_lib_text]]
     seqcheck_misses [seqcheck_matching] $library
-} -returnCodes error -result {pin SE of zx_sedfr_dice_1 has no rise_capacitance}
+} -returnCodes error -result {liberty: no rise_capacitance in pin SE}
 
 test seqcheck-library-garbled-capacitance {CLK's fall_capacitance with its unit} -body {
     set library [sequential_check::library [string map {"fall_capacitance : 0.0119737;" "fall_capacitance : 0.0119737pf;"} $seqcheck_lib_text]]
     sequential_check::liberty_capacitance $library CLK fall
-} -returnCodes error -result {fall_capacitance of pin CLK is '0.0119737pf', not a capacitance}
+} -returnCodes error -result {liberty: fall_capacitance of zx_sedfr_dice_1 pin CLK is '0.0119737pf', not a positive number}
+
+test seqcheck-library-zero-capacitance {CLK's rise_capacitance of zero} -body {
+    set library [sequential_check::library [string map {"rise_capacitance : 0.0119757;" "rise_capacitance : 0;"} $seqcheck_lib_text]]
+    sequential_check::liberty_capacitance $library CLK rise
+} -returnCodes error -result {liberty: rise_capacitance of zx_sedfr_dice_1 pin CLK is '0', not a positive number}
 
 test seqcheck-library-name {the slow library given in place of the typical} -body {
     sequential_check::library [string map {zexbar_typ_1p20V_25C zexbar_slow_1p08V_125C} $seqcheck_lib_text]

@@ -105,7 +105,7 @@ namespace eval strike {
         set order [driver_ports $kit]
         foreach pin [dict get $facts resets] {
             set net [string tolower $pin]
-            set load [expr {($reset_pins - 1) * [pin_capacitance $library $cell $pin] + $reset_wire}]
+            set load [expr {($reset_pins - 1) * [liberty_reader::pin_capacitance $library $cell $pin] + $reset_wire}]
             set map [dict create X $net A ${net}_in VDD vdd VSS vss]
             lappend lines "xdrive_$net [join [lmap port $order {dict get $map $port}] { }] $driver"
             lappend lines "v${net}_in ${net}_in 0 \{vdd\}"

@@ -138,15 +138,6 @@ namespace eval strike {
         return $result
     }
 
-    proc pin_capacitance {library cell pin} {
-        set group [liberty_reader::child [liberty_reader::child $library cell $cell] pin $pin]
-        set value [liberty_reader::attribute $group capacitance]
-        if {![string is double -strict $value] || $value <= 0} {
-            error "$cell pin $pin has no positive capacitance in its Liberty"
-        }
-        return [expr {$value * 1e-12}]
-    }
-
     # TIMES
     # The run of each clock mode: the clock edge (if any), strike times and stop
     proc timing {window} {
