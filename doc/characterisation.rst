@@ -72,7 +72,7 @@ Cells
      - Z = !A with EN = 1 and EN_B = 0, else high impedance
      - A to Z, enable and disable from EN and from EN_B
    * - zx_tia_1
-     - Y = A & EN, with A at VDD/2 +- 0.15 V
+     - Y = A & EN, A driven over VDD/2 +- 0.15 V as a stimulus
      - A to Y and EN to Y
    * - zx_tap_1
      - supplies only

@@ -196,3 +196,7 @@ Characterisation
      - The Liberty gave SE the capacitance of a state with EN high, 1.44 times under its heaviest quiet state.
      - A pin's capacitance is the greatest over every legal quiet state.
      - ``make crosscheck`` compares SE and CLK in named states (doc/characterisation.rst).
+   * - H2
+     - doc/zx_tia_1.rst called A's stimulus, VDD/2 +- 0.15 V, the swing a crosspoint gives the line.
+     - A stimulus is not named as a line's levels.
+     - None: documents only; the lane bench, not built yet, is to time a lane.

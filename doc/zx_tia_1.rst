@@ -554,7 +554,7 @@ The cell passes the kit's DRC and LVS, extraction, abutment with itself and the 
 Characterisation
 ----------------
 
-A is a row line, not a logic input. The cell's sign-off entry gives it the levels VDD/2 - 0.15 V and VDD/2 + 0.15 V, the swing a crosspoint gives it, and the sign-off logic, arcs and leakage runs drive it there. The characteriser reads the same entry and drives A over those levels with the ramp time of the full-rail slew, so that its tables and the sign-off re-simulation share one stimulus. Delays from A are timed from the middle of its swing, which is VDD/2. Ramped rail to rail instead, the delays and slews came out 11 % to 41 % below the sign-off re-simulation at the points it checked, far outside the 5 % of the arcs check.
+A is a row line, not a logic input. The cell's sign-off entry drives it between VDD/2 - 0.15 V and VDD/2 + 0.15 V in the sign-off logic, arcs and leakage runs. These two levels are a characterisation stimulus, not the levels of a line in the macro: one enabled crosspoint on a real line swings it further, and the middle of that swing lies below VDD/2. The characteriser reads the same entry and drives A over those levels with the ramp time of the full-rail slew, so that its tables and the sign-off re-simulation share one stimulus. Delays from A are timed from the middle of the stimulus, which is VDD/2. Ramped rail to rail instead, the delays and slews came out 11 % to 41 % below the sign-off re-simulation at the points it checked, far outside the 5 % of the arcs check. A lane timed by adding zx_xpt_1's A-to-Z tables, which swing Z rail to rail into a capacitor, to these A tables comes out longer than the lane is. A lane's delay is the row lane_delay of the lane bench, which is not built yet.
 
 Two figures need care:
 
