@@ -358,6 +358,10 @@ namespace eval sequential {
                 [lmap mover $movers {string cat "i(v" [node $mover] ")"}] \
                 [lmap output $outputs {string cat "v(" [node $output] ")"}]]
             foreach level {1 0} {
+                # States that an energy run above has already taken are left out,
+                # so none runs twice: those runs measure the capacitance at the
+                # same probe slew and load, and greatest_capacitances takes the
+                # greatest over both kinds of run
                 set skip [expr {[dict exists $taken [list $pin $level]] ? [dict get $taken [list $pin $level]] : {}}]
                 set index 0
                 dict for {fixed states} [capacitance_groups $description $pin $level $skip $vdd] {

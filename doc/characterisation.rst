@@ -495,7 +495,7 @@ eight-worker run of the typical corner, before the capacitance runs, the 40 cons
 took about 70 % of the CPU time, at 13 runs each. The characterisation takes more than twice the
 8 minutes that the plan gives it on two cores.
 
-A search with signoff's coarser time-step tolerance (trtol 0.5 in place of 0.15) ran about
-40 % faster on its own, but it moved the setup of D rising from 475.0 ps to 473.0 ps, and the
+A search with signoff's coarser time-step tolerance (trtol 0.5 in place of 0.15), run on the
+flip-flop of commit 6969484, ran about 40 % faster on its own, but it moved the setup of D rising from 475.0 ps to 473.0 ps, and the
 flip-flop cross-check then failed with a difference of 6.95 ps against its 6 ps limit. The
 searches therefore keep the tolerance of every other run.

@@ -1,7 +1,7 @@
 package require tcltest 2
 namespace import ::tcltest::*
 set root [file dirname [file dirname [file normalize [info script]]]]
-foreach file {sim/results.tcl char/liberty_reader.tcl char/plan.tcl benches/strike/pulse.tcl
+foreach file {sim/results.tcl char/liberty_reader.tcl char/check.tcl char/plan.tcl benches/strike/pulse.tcl
               benches/strike/judge.tcl benches/strike/plan.tcl benches/strike/deck.tcl} {
     source [file join $root $file]
 }
@@ -462,6 +462,33 @@ test strike-deck-resets {each reset pin on a kit buffer, loaded by 19 more pins 
     list [lsearch -inline -glob [strike_circuit] {xdrive_reset_b1 *}] \
         [lsearch -inline -glob [strike_circuit] {cload_reset_b1 *}]
 } {{xdrive_reset_b1 reset_b1 reset_b1_in vdd vss sg13g2_buf_1} {cload_reset_b1 reset_b1 0 1.45e-13}}
+
+# The reset load reads each pin's capacitance through the shared Liberty reader
+proc strike_reset_library {from to} {
+    set channel [open [strike_case window.lib]]
+    set text [read $channel]
+    close $channel
+    set text [string map [list "pin (RESET_B1) \{\n      direction : input ;\n      $from" \
+        "pin (RESET_B1) \{\n      direction : input ;\n      $to"] $text]
+    return [strike::circuit $::strike_facts probe header.spice netlist.spice [strike_case cell.spice] 1.2 \
+        [liberty_reader::parse $text] {s0 s1 mux}]
+}
+
+test strike-deck-reset-unchanged {the case library read through the same path gives the same load} {
+    lsearch -inline -glob [strike_reset_library "capacitance : 0.005 ;" "capacitance : 0.005 ;"] {cload_reset_b1 *}
+} {cload_reset_b1 reset_b1 0 1.45e-13}
+
+test strike-deck-reset-missing {a reset pin without capacitance fails} -body {
+    strike_reset_library "capacitance : 0.005 ;" ""
+} -returnCodes error -result {liberty: no capacitance in pin RESET_B1}
+
+test strike-deck-reset-zero {a reset pin of zero capacitance fails} -body {
+    strike_reset_library "capacitance : 0.005 ;" "capacitance : 0 ;"
+} -returnCodes error -result {liberty: capacitance of probe_dice pin RESET_B1 is '0', not a positive number}
+
+test strike-deck-reset-garbled {a reset pin's capacitance with its unit attached fails} -body {
+    strike_reset_library "capacitance : 0.005 ;" "capacitance : 0.005pf ;"
+} -returnCodes error -result {liberty: capacitance of probe_dice pin RESET_B1 is '0.005pf', not a positive number}
 
 test strike-deck-stop {the stop time of a run keeps the digits the judge reads it at} {
     set stop 3.583594e-09
